@@ -1,0 +1,88 @@
+import argparse
+import importlib.util
+import sys
+import traceback
+from pathlib import Path
+
+import hdl21 as h
+import ihp_hdl21
+
+from .draw import draw_cell, draw_tap
+from .lef import cell_lef, site_lef
+from .stick import Device
+from .template import build_template
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_cell(path):
+    spec = importlib.util.spec_from_file_location(f"cells.{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# SCHEMATIC TO DEVICES
+def devices_of(module):
+    found = []
+    for name, instance in module.instances.items():
+        params = instance.of.params if hasattr(instance.of, "params") else None
+        if not isinstance(params, h.primitives.MosParams):
+            raise ValueError(f"instance {name} is not a MOS device")
+        if params.family != h.MosFamily.CORE:
+            raise ValueError(f"instance {name} is not a core device")
+        kind = {h.MosType.NMOS: "n", h.MosType.PMOS: "p"}[params.tp]
+        conns = {port: sig.name for port, sig in instance.conns.items()}
+        found.append(Device(name, kind, conns["d"], conns["g"], conns["s"],
+                            float(params.w) * 1e6, float(params.l) * 1e6))
+    return found
+
+
+def build(path, out):
+    cell = load_cell(path)
+    name = cell.NAME
+    out_schematic = out / "schematic"
+    out_gds = out / "gds"
+    out_lef = out / "lef"
+    for folder in (out_schematic, out_gds, out_lef):
+        folder.mkdir(parents=True, exist_ok=True)
+    template = build_template()
+    module = cell.schematic()
+    if getattr(cell, "TAP", False):
+        canvas, width = draw_tap(name)
+        ports, directions = [], {}
+    else:
+        devices = devices_of(module)
+        ports = list(cell.PORTS)
+        directions = dict(cell.DIRECTIONS)
+        canvas, width = draw_cell(name, devices, ports, getattr(cell, "HINTS", None))
+    ihp_hdl21.compile(module)
+    with open(out_schematic / f"{name}.spice", "w") as stream:
+        h.netlist(module, stream, fmt="spice")
+    canvas.layout.write(str(out_gds / f"{name}.gds"))
+    (out_lef / f"{name}.lef").write_text(cell_lef(name, width, template, canvas.metal, ports, directions))
+    (out_lef / "arden_site.lef").write_text(site_lef(template))
+    return name
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="arden build")
+    parser.add_argument("cells", nargs="+", type=Path)
+    parser.add_argument("--out", type=Path, default=ROOT / "build")
+    args = parser.parse_args(argv)
+    failed = []
+    for path in args.cells:
+        try:
+            print(f"built {build(path, args.out)}")
+        except Exception as err:
+            traceback.print_exc()
+            print(f"cell {path.stem} ({path}) failed: {err}", file=sys.stderr)
+            failed.append(path.stem)
+    if failed:
+        print(f"failed cells: {' '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
