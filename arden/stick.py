@@ -44,27 +44,20 @@ def euler_trails(devices, order=None):
         start = start_net()
         if start is None:
             break
-        stack = [(start, None)]
-        trail = []
-        while stack:
-            net, via = stack[-1]
-            free = [i for i in adjacency[net] if i not in used]
-            if free:
-                index = free[0]
-                used.add(index)
-                device = edges[index]
-                other = device.drain if net == device.source else device.source
-                stack.append((other, index))
-            else:
-                stack.pop()
-                if via is not None:
-                    trail.append((via, net))
-        trail.reverse()
+        # walk from an odd net until no unused device leaves the current net
         steps = []
-        previous = start
-        for index, net in trail:
-            steps.append((edges[index], previous, net))
-            previous = net
+        net = start
+        while True:
+            free = [i for i in adjacency[net] if i not in used]
+            if not free:
+                break
+            free.sort(key=lambda i: -degree(edges[i].drain if net == edges[i].source else edges[i].source))
+            index = free[0]
+            used.add(index)
+            device = edges[index]
+            other = device.drain if net == device.source else device.source
+            steps.append((device, net, other))
+            net = other
         trails.append(steps)
     return trails
 

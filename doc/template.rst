@@ -1,0 +1,69 @@
+Row template
+============
+
+Our cells sit in an 8-track row of 3.36 um on a site of 0.48 x 3.36 um (``arden_site``, CLASS CORE, SYMMETRY Y). Rows share rails. Even rows are upright and odd rows are flipped about x, so two rows face each other across one VDD rail and their NWells merge. The cells do not abut sg13g2_stdcell, whose rows are 3.78 um high.
+
+Every value below is computed in ``arden/template.py`` and ``arden/draw.py`` from the kit's DRC rule table. The values were confirmed with the kit's DRC through ``signoff run signoff/arden.toml`` (checks drc and abutment) on ``arden_inv_1`` and ``arden_tap_1`` alone and abutted in every flip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - basis
+   * - Metal1 tracks
+     - horizontal at y = 0.42 k, rails on k = 0 and 8, signals on k = 1 to 7
+     - tech LEF Metal1 pitch 0.42
+   * - Metal2 tracks
+     - vertical at x = 0.24 + 0.48 j
+     - tech LEF Metal2 pitch 0.48
+   * - rails
+     - Metal1, 0.26 um wide, centred on y = 0 (VSS) and y = 3.36 (VDD)
+     - a Via1 landing on track 1 or 7 keeps 0.185 um to the rail (M1.b)
+   * - NMOS active
+     - y = 0.30 to 1.37
+     - NW.d from the well edge, Gat.c and Gat.b between facing rows
+   * - NWell
+     - y = 1.68 to 3.67, full cell width
+     - NW.c and NW.d, wells merge across a shared VDD rail
+   * - pSD
+     - y = 1.68 to 3.36, full width of logic cells
+     - pSD.c, pSD.i and pSD.j, bands of facing rows meet at the VDD rail
+   * - PMOS active
+     - y = 1.99 to 3.06
+     - NW.c from the well edge
+   * - gate contacts
+     - track 4 (y = 1.68), between the active rows
+     - Cnt.e and Gat.d
+   * - active to cell side
+     - at least 0.18 um
+     - pSD.c, because the tap cell has no pSD in the PMOS band
+   * - Metal1 to cell side
+     - at least 0.09 um, rails excepted
+     - half of M1.b
+   * - source marker
+     - layer 235/0
+     - absent from the kit's layer map
+
+Pins
+----
+
+A horizontal signal pin lies on a Metal1 track and crosses at least two Metal2 tracks. A vertical output spine lies on a Metal2 track, is 0.21 um wide for a Via1 landing, and crosses every Metal1 track between its diffusion contacts. We added the spine form because a 3-site inverter cannot give both of its pins two Metal2 crossings on one Metal1 track. The inverter's input takes track 4 across x = 0.24 and 0.72, and its output spine stands on x = 1.20.
+
+Taps
+----
+
+Logic cells are tapless. ``arden_tap_1`` holds an NWell tie in the PMOS band and a substrate tie in the NMOS band, each strapped to its rail. Its ties keep NW.e and NW.f, and its pSD keeps pSD.b to the pSD band of its neighbours. Every active edge must lie within 18 um of a tap, inside the 20 um of LU.a and LU.b.
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - area (um2)
+   * - ``arden_inv_1``
+     - 3
+     - 4.84
+   * - ``arden_tap_1``
+     - 2
+     - 3.23

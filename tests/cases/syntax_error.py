@@ -1,0 +1,3 @@
+NAME = "case_syntax_error"
+def schematic(:
+    pass

@@ -1,0 +1,55 @@
+import json
+
+import pytest
+
+from arden.rules import RuleError, Rules, kit_rules, layer_map_path
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(RuleError, match="missing"):
+        Rules(tmp_path / "none.json")
+
+
+def test_garbled_table(tmp_path):
+    path = tmp_path / "rules.json"
+    path.write_text("{ drc_rules: ")
+    with pytest.raises(RuleError, match="garbled"):
+        Rules(path)
+
+
+def test_table_without_rules(tmp_path):
+    path = tmp_path / "rules.json"
+    path.write_text(json.dumps({"other": {}}))
+    with pytest.raises(RuleError, match="garbled"):
+        Rules(path)
+
+
+def test_missing_layer_map(tmp_path):
+    with pytest.raises(RuleError, match="layer map missing"):
+        Rules(map_path=tmp_path / "none.lyp")
+
+
+def test_unknown_rule():
+    with pytest.raises(RuleError, match="unknown rule M1.zz"):
+        kit_rules()("M1.zz")
+
+
+def test_width_one_step_under_minimum():
+    rules = kit_rules()
+    minimum = rules("M1.a")
+    assert rules.check_width(minimum, "M1.a") == minimum
+    with pytest.raises(RuleError, match="under M1.a"):
+        rules.check_width(round(minimum - rules.grid, 6), "M1.a")
+
+
+def test_width_off_grid():
+    with pytest.raises(RuleError, match="off the"):
+        kit_rules().check_width(0.1625, "M1.a")
+
+
+def test_values_come_from_the_kit():
+    rules = kit_rules()
+    table = json.loads(rules.table_path.read_text())["drc_rules"]
+    assert rules("Cnt.a") == table["Cnt_a"]
+    assert rules.layer("Activ.drawing") == (1, 0)
+    assert layer_map_path().is_file()
