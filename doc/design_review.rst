@@ -163,7 +163,7 @@ alone, and nothing was simulated for them.
        pulse. Tau is measured again, because the gate adds load to the master
        loop.
      - Not built yet (the flip-flop is not drawn); listed in the pending list
-       as ``arden:case:reset_release_clk_high``.
+       as ``plan:case:reset_release_clk_high``.
    * - S2
      - Every view of the macro comes from one instance list in the tiler. A
        wiring error in that list (Q[4] and Q[5] exchanged, or slice 3 tied to
@@ -176,4 +176,4 @@ alone, and nothing was simulated for them.
        bank's sign-off configuration. The structural netlist stays a separate
        output of the tiler.
      - Not built yet (the tiler is not built); listed in the pending list as
-       ``arden:case:macro_behavioural_model``.
+       ``plan:case:macro_behavioural_model``.
