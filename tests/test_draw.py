@@ -42,3 +42,36 @@ def test_bad_cell_file_fails_the_build(tmp_path, case, cell):
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
     assert f"cell {cell}" in run.stderr
+
+
+def spaced_canvas(gap):
+    from arden.draw import Canvas
+    rules = kit_rules()
+    canvas = Canvas("t_space", rules)
+    canvas.m1("A", 0.2, 1.0, 0.6, 1.2)
+    canvas.m1("B", round(0.6 + gap, 6), 1.0, 1.0, 1.2)
+    return canvas, rules
+
+
+def test_metal_space_at_the_rule_passes():
+    from arden.draw import check_metal
+    canvas, rules = spaced_canvas(kit_rules()("M1.b"))
+    check_metal(canvas, rules, 1.44, build_template())
+
+
+def test_metal_space_one_grid_step_under_the_rule_fails():
+    from arden.draw import check_metal
+    rules = kit_rules()
+    canvas, rules = spaced_canvas(round(rules("M1.b") - rules.grid, 6))
+    with pytest.raises(DrawError, match="closer than M1.b"):
+        check_metal(canvas, rules, 1.44, build_template())
+
+
+def test_metal_one_grid_step_inside_the_side_margin_fails():
+    from arden.draw import Canvas, check_metal
+    rules = kit_rules()
+    template = build_template()
+    canvas = Canvas("t_side", rules)
+    canvas.m1("A", round(template.metal_side - rules.grid, 6), 1.0, 0.6, 1.2)
+    with pytest.raises(DrawError, match="cell side"):
+        check_metal(canvas, rules, 1.44, template)
