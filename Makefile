@@ -124,12 +124,14 @@ sync-taus: cells
 	done
 
 # WRITE AND RESET MARGINS
-# About 15 CPU-minutes a synchroniser cell over the 45 conditions
+# About 26 and 24 CPU-minutes for the two synchronisers over the 45 conditions; part of make test
 MARGIN := $(PY) benches/margin.py
 
 margin: cells
-	$(TIME) margin-sync2 -- $(MARGIN) build/schematic/arden_sync2_1.spice benches/margin/arden_sync2_1.toml
-	$(TIME) margin-rstsync -- $(MARGIN) build/schematic/arden_rstsync_1.spice benches/margin/arden_rstsync_1.toml
+	$(TIME) margin-sync2 -- $(MARGIN) build/schematic/arden_sync2_1.spice benches/margin/arden_sync2_1.toml \
+	  --report build/margin/arden_sync2_1.txt
+	$(TIME) margin-rstsync -- $(MARGIN) build/schematic/arden_rstsync_1.spice benches/margin/arden_rstsync_1.toml \
+	  --report build/margin/arden_rstsync_1.txt
 
 stick: venv
 	$(PY) -m arden.build --stick $(SCHEMATIC_CELLS)
@@ -138,7 +140,7 @@ pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: views pytest signoff pending
+test: views pytest margin signoff pending
 
 clean:
 	rm -rf build/gds build/lef build/schematic build/signoff build/extracted build/characterise build/liberty build/verilog \

@@ -124,7 +124,8 @@ FAILURE = re.compile(r"\berror\b|fatal|ignored|could not find|unknown subckt|no 
                      r"timestep too small|singular matrix", re.I)
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, allowed=None):
+    """Run one deck in its own folder. Failure lines that match allowed are left to the caller to account for."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -142,7 +143,8 @@ def run_ngspice(folder, deck):
         raise CharacteriseError("ngspice is not on PATH") from None
     log = run.stdout + run.stderr
     (folder / "ngspice.log").write_text(log)
-    errors = [line for line in log.splitlines() if FAILURE.search(line)]
+    errors = [line for line in log.splitlines()
+              if FAILURE.search(line) and not (allowed and allowed.search(line))]
     if run.returncode != 0 or errors:
         raise CharacteriseError(f"ngspice failed in {folder} (exit {run.returncode}): {'; '.join(errors[:3])}")
     return log

@@ -22,7 +22,7 @@ TEMPERATURES = (-40.0, 25.0, 125.0)
 LIMIT = 1.2
 WINDOW = (0.25, 2.0)        # width factors, times the drawn width
 STEPS = 10                  # geometric bisection steps inside the window
-FADE_NS = 0.1               # the start forcing is let go over this time
+FADE_NS = 0.1               # the start forcing is let go over this time, except on kept nodes
 START_NS = 0.3              # the pins leave their hold levels
 EDGE_NS = 0.05
 WRITE_NS = 2.0              # the pins stay at the operation's levels
@@ -31,6 +31,8 @@ STOP_NS = START_NS + EDGE_NS + WRITE_NS + EDGE_NS + RELEASE_NS
 STEP_NS = 0.01
 MAX_STEP_NS = 0.2
 FORCE_SIEMENS = 0.01
+METHODS = ("gear", "trap")  # integration methods tried in turn by each trial until its transient ends
+TIMESTEP = re.compile(r"timestep too small", re.I)
 SETTLED = 0.1               # share of VDD within which a latch node counts as at its rail
 FACTOR_TOLERANCE = 1e-4
 LEAST_WIDTH = 0.15e-6       # the kit's least MOS width; the model's currents stop scaling below it
@@ -66,6 +68,7 @@ class Operation:
     hold: dict
     start: dict
     scale: list
+    keep: list = field(default_factory=list)     # upstream nodes held at their start levels through the write
     devices: list = field(default_factory=list)   # (ngspice device, drawn width in m)
 
 
@@ -177,7 +180,7 @@ def read_description(path, subckts):
 
 
 def read_operation(entry, cell, ports, outputs, subckts):
-    known = {"name", "nodes", "low", "pins", "hold", "start", "scale"}
+    known = {"name", "nodes", "low", "pins", "hold", "start", "keep", "scale"}
     if not isinstance(entry, dict) or set(entry) - known:
         raise MarginError(f"an operation has keys outside {sorted(known)}: {sorted(set(entry) - known)}")
     name = entry.get("name")
@@ -216,12 +219,24 @@ def read_operation(entry, cell, ports, outputs, subckts):
             raise MarginError(f"{name}: start gives {node} the level the operation is to write")
         start[node] = level
 
+    # KEPT NODES
+    # An upstream latch that holds a level its own inputs would overwrite during the hold phase (a master
+    # holding the 0 that only a reset gives it, say) keeps its start level until the pins return to hold
+    keep = entry.get("keep", [])
+    if not isinstance(keep, list) or len(set(keep)) != len(keep):
+        raise MarginError(f"{name}: keep must list nodes, each once")
+    for node in keep:
+        if node not in extra:
+            raise MarginError(f"{name}: kept node {node!r} has no start level")
+        if node in nodes:
+            raise MarginError(f"{name}: kept node {node} is a node of the latch under test")
+
     scale = entry.get("scale")
     if not isinstance(scale, list) or not scale or len(set(scale)) != len(scale):
         raise MarginError(f"{name}: scale must list the devices to scale, each once")
     operation = Operation(name, check_node(subckts, cell, low), check_node(subckts, cell, high), pins,
                           {**pins, **hold}, {check_node(subckts, cell, node): level for node, level in start.items()},
-                          scale)
+                          scale, [check_node(subckts, cell, node) for node in keep])
     operation.devices = [find_device(subckts, cell, device) for device in scale]
     return operation
 
@@ -234,12 +249,13 @@ def deck(netlist, cell, ports, operations, condition, window):
              f".lib cornerMOSlv.lib mos_{condition.process}",
              f".include {Path(netlist).resolve()}",
              f".temp {condition.temp:g}",
-             # Gear integration and a teraohm shunt on every node: without them the time step collapses near
-             # the threshold width at some conditions, and a picoampere per volt moves no margin
-             ".option method=gear rshunt=1e12",
+             # A teraohm shunt on every node: without it the time step collapsed near the threshold width of
+             # the weak stand-in at fs 1.08 V 25 C, and a picoampere per volt moves no margin
+             f".option method={METHODS[0]} rshunt=1e12",
              f"vvdd VDD 0 {vdd:g}",
              "vvss VSS 0 0",
              f"vfade fade 0 pwl(0 1 {FADE_NS:g}n 0)",
+             f"vkeepfade keepfade 0 pwl(0 1 {off:g}n 1 {off + EDGE_NS:g}n 0)",
              f"vramp ramp 0 pwl(0 0 {START_NS:g}n 0 {on:g}n 1 {off:g}n 1 {off + EDGE_NS:g}n 0)"]
 
     # PINS, FROM HOLD TO THE OPERATION AND BACK
@@ -253,9 +269,10 @@ def deck(netlist, cell, ports, operations, condition, window):
     # flattened name, so one parsed circuit serves every operation and a trial never re-parses the kit.
     forced = sorted({node for operation in operations for node in operation.start})
     for index, node in enumerate(forced):
-        lines += [f"vforce_{index} force_{index} 0 0", f"vlevel_{index} level_{index} 0 0",
-                  f"bforce_{index} 0 {node} i={FORCE_SIEMENS:g}*v(fade)*v(force_{index})"
-                  f"*(v(level_{index})-v({node}))"]
+        lines += [f"vforce_{index} force_{index} 0 0", f"vkeep_{index} keep_{index} 0 0",
+                  f"vlevel_{index} level_{index} 0 0",
+                  f"bforce_{index} 0 {node} i={FORCE_SIEMENS:g}"
+                  f"*(v(fade)*v(force_{index})+v(keepfade)*v(keep_{index}))*(v(level_{index})-v({node}))"]
     lines.append(f"xdut {' '.join(ports)} {cell}")
 
     lines += [".control"] + CONTROL
@@ -266,6 +283,7 @@ def deck(netlist, cell, ports, operations, condition, window):
                       f"alter von_{pin} dc = {operation.pins.get(pin, 0) * vdd:g}"]
         for index, node in enumerate(forced):
             lines += [f"alter vforce_{index} dc = {int(node in operation.start)}",
+                      f"alter vkeep_{index} dc = {int(node in operation.keep)}",
                       f"alter vlevel_{index} dc = {operation.start.get(node, 0) * vdd:g}"]
         lines += search(number, operation, window)
         lines += [f"alter {device} w = {width:.6g}" for device, width in operation.devices]
@@ -293,13 +311,19 @@ def search(number, operation, window):
         lines = []
         for device, width in operation.devices:
             lines += [f"let width = {factor} * {width:.6g}", f"alter {device} w = $&width"]
-        lines += [f"tran {STEP_NS:g}n {STOP_NS:g}n 0 {MAX_STEP_NS:g}n",
-                  f"meas tran startlow find v({operation.low}) at={START_NS:g}n",
+        # A transient whose time step collapses before the stop time is run again with the next method; the
+        # count of such retries goes with the trial, and the log's time-step failures must match it
+        run = [f"tran {STEP_NS:g}n {STOP_NS:g}n 0 {MAX_STEP_NS:g}n", "let last = length(time) - 1",
+               "let stop = time[last]"]
+        lines += [f"option method={METHODS[0]}", "let retries = 0"] + run
+        for method in METHODS[1:]:
+            lines += [f"if stop < {STOP_NS * (1 - 1e-3) * 1e-9:.6g}", f"option method={method}",
+                      "let retries = retries + 1"] + run + ["end"]
+        lines += [f"meas tran startlow find v({operation.low}) at={START_NS:g}n",
                   f"meas tran starthigh find v({operation.high}) at={START_NS:g}n",
-                  "let last = length(time) - 1",
                   f"let endlow = v({operation.low})[last]", f"let endhigh = v({operation.high})[last]",
-                  "let stop = time[last]",
-                  f"echo TRIAL {number} {factor} $&startlow $&starthigh $&endlow $&endhigh $&stop >> trials.txt"]
+                  f"echo TRIAL {number} {factor} $&startlow $&starthigh $&endlow $&endhigh $&stop $&retries"
+                  " >> trials.txt"]
         return lines
 
     low, high = operation_window(operation, window)
@@ -313,14 +337,15 @@ def search(number, operation, window):
 
 # TRIALS
 def read_trials(path, count):
-    """Trial rows of each operation: factor, both nodes at the start and at the end, and the end time."""
+    """Trial rows of each operation: factor, both nodes at the start and at the end, the end time and the
+    number of retries with another integration method."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no simulation output {path.name}")
     trials = [[] for _ in range(count)]
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if len(words) != 8 or words[0] != "TRIAL":
+        if len(words) != 9 or words[0] != "TRIAL":
             raise MeasureError(f"{path.name} line {number} is garbled: {line!r}")
         try:
             operation = int(words[1])
@@ -331,12 +356,14 @@ def read_trials(path, count):
             raise MeasureError(f"{path.name} line {number} holds a value that is not finite")
         if not 0 <= operation < count:
             raise MeasureError(f"{path.name} line {number} names operation {operation} of {count}")
+        if values[-1] not in range(len(METHODS)):
+            raise MeasureError(f"{path.name} line {number} counts {values[-1]:g} retries of {len(METHODS) - 1}")
         trials[operation].append(values)
     return trials
 
 
 def outcome(name, row, vdd):
-    factor, start_low, start_high, end_low, end_high, stop = row
+    factor, start_low, start_high, end_low, end_high, stop, _ = row
     band = SETTLED * vdd
     if abs(stop / (STOP_NS * 1e-9) - 1) > 1e-3:
         raise MeasureError(f"{name} at factor {factor:g}: the transient stops at {stop:.4g} s, "
@@ -383,9 +410,21 @@ def conditions(processes=PROCESSES, voltages=VOLTAGES, temperatures=TEMPERATURES
     return [Condition(process, vdd, temp) for process in processes for vdd in voltages for temp in temperatures]
 
 
+def retries_accounted(log, rows):
+    """Every time-step failure in the log belongs to a transient that was run again; none is left over."""
+    failures = sum(1 for line in log.splitlines() if TIMESTEP.search(line))
+    retries = sum(int(row[-1]) for trials in rows for row in trials)
+    short = sum(1 for trials in rows for row in trials if abs(row[5] / (STOP_NS * 1e-9) - 1) > 1e-3)
+    if failures != retries + short:
+        raise MeasureError(f"the log holds {failures} time-step failures, but the trials account for "
+                           f"{retries} retries and {short} short transients")
+    return retries
+
+
 def run_condition(netlist, cell, ports, operations, condition, folder, window):
-    run_ngspice(folder, deck(netlist, cell, ports, operations, condition, window))
+    log = run_ngspice(folder, deck(netlist, cell, ports, operations, condition, window), allowed=TIMESTEP)
     rows = read_trials(Path(folder) / "trials.txt", len(operations))
+    retries_accounted(log, rows)
     return [least_factor(operation.name, trials, condition.vdd, operation_window(operation, window))
             for operation, trials in zip(operations, rows)]
 
@@ -446,6 +485,7 @@ def main(argv=None):
     parser.add_argument("--limit", type=float, default=LIMIT)
     parser.add_argument("--workers", type=int)
     parser.add_argument("--out", type=Path, default=ROOT / "build/margin")
+    parser.add_argument("--report", type=Path, help="also write the margins and any failure to this file")
     args = parser.parse_args(argv)
 
     try:
@@ -455,18 +495,26 @@ def main(argv=None):
                         conditions(args.processes, args.voltages, args.temperatures), args.out,
                         tuple(args.window), args.workers)
     except (MarginError, CharacteriseError, MeasureError) as err:
-        print(f"margin: FAILED: {err}", file=sys.stderr)
+        failures = [f"margin: FAILED: {err}"]
+        write_report(args.report, failures)
+        print(failures[0], file=sys.stderr)
         return 1
     lines, below = report(results, args.limit)
-    print("\n".join(lines))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{len(results)} searches, ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
-    if below:
-        for operation, condition, margin in below:
-            print(f"margin: FAILED: {operation} at {condition}: margin {margin:.3f} below {args.limit:g}",
-                  file=sys.stderr)
-        return 1
-    return 0
+    lines.append(f"{len(results)} searches, ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
+    failures = [f"margin: FAILED: {operation} at {condition}: margin {margin:.3f} below {args.limit:g}"
+                for operation, condition, margin in below]
+    write_report(args.report, lines + failures)
+    print("\n".join(lines))
+    for line in failures:
+        print(line, file=sys.stderr)
+    return 1 if failures else 0
+
+
+def write_report(path, lines):
+    if path is not None:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

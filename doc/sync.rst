@@ -415,18 +415,70 @@ Write and reset margins
 ``benches/margin.py`` is our static write and reset margin check. For each write stack and reset device it
 finds by bisection the least width factor at which the latch still flips, at tt, ss, ff, sf and fs, 1.08, 1.2
 and 1.32 V and -40, 25 and 125 C, and fails below a margin of 1.2 or on any run that cannot be judged.
-``benches/margin/arden_sync2_1.toml`` and ``benches/margin/arden_rstsync_1.toml`` describe the twelve
-operations of each cell, and ``make margin`` runs them. On stand-in latches in ``tests/cases`` the check
-passes and fails as it should, and its tests run in CI.
+``benches/margin/arden_sync2_1.toml`` and ``benches/margin/arden_rstsync_1.toml`` describe the operations of
+each cell, and ``make margin`` runs them as part of ``make test``, so CI runs them on the schematics.
 
-On the synchronisers it has not given margins yet. In ``make margin`` on 2026-12-22, with the node shunt
-of the check's last change, ngspice stopped with "timestep too small" on node m1 of ``arden_sync2_1`` at tt
-1.2 V 25 C (9.7 CPU-minutes), so the check failed there as a check that cannot run must. For
-``arden_rstsync_1`` the same run refused the first master's write of a 0, which happens only with RESET_B low
-while the reset device pulls the same node, so the outcome could not change in the window. That operation
-is now left to ``m1_reset``, and the cell has not been run again. The sizing's ratios (write devices 1.87
-times the loop PMOS, reset 0.93 times, against the least 1.73 and 0.92 of the plan) are therefore not
-confirmed over the skewed corners, and the item stays on the pending list.
+Each trial forces the latch and every latch upstream of it into a start state, lets go after 0.1 ns, holds the
+operation's pin levels for 2 ns and then returns the pins to hold for 0.7 ns; the latch has flipped when
+both its nodes end within 10 % of VDD of the written state. Two details of the method:
+
+- A transient whose time step collapses is run again with the trapezoidal method instead of Gear. The log's
+  time-step failures must match the retries the trials record, one for one, and a trial that is short after
+  both methods fails the check. In the run below 5 of 12 420 transients were run again.
+- In ``arden_rstsync_1`` the first master holds a 0 only from a reset, and with RESET_B high it writes a 1
+  whenever CLK is low. For the first slave's write of a 0, the master's nodes are therefore kept at their
+  start levels until the pins return to hold, as after a reset released while CLK is high. Without this the
+  operation cannot flip at any width (a test shows both). The first master's own write of a 0 happens only
+  with RESET_B low, with the reset device pulling the same node, so ``m1_reset`` judges that node.
+
+Worst margins, from ``make margin`` on 2026-12-22, the same stages that ``make test`` runs (28.8 and 22.8
+CPU-minutes). Every operation has its least margin at sf, 1.08 V, -40 C. A write stack's width is that of
+each of its two series positions, two 1000 nm devices in parallel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - operation
+     - devices scaled
+     - drawn width (nm)
+     - least width (nm)
+     - margin, ``arden_sync2_1``
+     - margin, ``arden_rstsync_1``
+   * - write of a 1 (m1, s1, m2, s2)
+     - clock and data stack to the 1-side
+     - 2000
+     - 1232 to 1235
+     - 1.620
+     - 1.620 to 1.624
+   * - write of a 0 (m1, s1, m2, s2)
+     - clock and data stack to the 0-side
+     - 2000
+     - 1232 to 1235
+     - 1.620 to 1.624
+     - 1.620 (s1, m2, s2; m1 by reset)
+   * - reset (m1, s1, m2, s2)
+     - reset NMOS
+     - 1000
+     - 645 to 647
+     - 1.546 (all four)
+     - 1.546 to 1.550
+   * - overall
+     -
+     -
+     -
+     - 1.546, m1_reset
+     - 1.546, s1_reset
+
+The figures differ by one bisection step (about 0.2 %) between operations of the same size, and between runs of
+the same operation with a different deck. The write stacks' margin of 1.62 and the reset's 1.55 leave room
+over the 1.2 limit for the layout's diffusion and wiring.
+
+Second method. ``tests/test_margin_dc.py`` takes ``m1_reset`` of ``arden_sync2_1`` at its worst condition,
+breaks the loop at the gates of the inverter that drives m1, sweeps those gates in DC with the reset device on,
+and counts the loop's fixed points over reset widths of 0.50 to 0.80 times the drawn width in steps of 0.01.
+Three fixed points mean the old state still exists, one means only the reset state is left. In its run on
+2026-12-22 the fixed points fell from three to one at 0.650, against 0.647 from the transient bisection;
+the test requires the transient to lie within -3 % and +10 % of the DC threshold and runs in CI.
 
 Stick count
 ===========

@@ -29,7 +29,7 @@ def rows_for(threshold, window=margin.WINDOW, steps=margin.STEPS, vdd=VDD):
     def row(factor):
         flipped = factor >= threshold
         end = (0.0, vdd) if flipped else (0.7 * vdd, 0.05 * vdd)
-        return [factor, vdd, 0.0, *end, margin.STOP_NS * 1e-9]
+        return [factor, vdd, 0.0, *end, margin.STOP_NS * 1e-9, 0]
 
     low, high = window
     rows = [row(high), row(low)]
@@ -122,10 +122,12 @@ def test_missing_output_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("TRIAL 0 0.5 1.08 0 0 1.08\n", "garbled"),
-    ("TRIAL 0 0.5 1.08 0 nonsense 1.08 3.1e-09\n", "not numeric"),
-    ("TRIAL 0 0.5 1.08 0 nan 1.08 3.1e-09\n", "not finite"),
-    ("TRIAL 3 0.5 1.08 0 0 1.08 3.1e-09\n", "names operation 3"),
+    ("TRIAL 0 0.5 1.08 0 0 1.08 3.1e-09\n", "garbled"),
+    ("TRIAL 0 0.5 1.08 0 nonsense 1.08 3.1e-09 0\n", "not numeric"),
+    ("TRIAL 0 0.5 1.08 0 nan 1.08 3.1e-09 0\n", "not finite"),
+    ("TRIAL 3 0.5 1.08 0 0 1.08 3.1e-09 0\n", "names operation 3"),
+    ("TRIAL 0 0.5 1.08 0 0 1.08 3.1e-09 2\n", "counts 2 retries"),
+    ("TRIAL 0 0.5 1.08 0 0 1.08 3.1e-09 0.5\n", "counts 0.5 retries"),
     ("Error: no such vector endlow\n", "garbled"),
 ])
 def test_garbled_output_fails(tmp_path, line, message):
@@ -134,6 +136,45 @@ def test_garbled_output_fails(tmp_path, line, message):
     path.write_text(path.read_text() + line)
     with pytest.raises(MeasureError, match=message):
         margin.read_trials(path, 1)
+
+
+# RETRIES WITH ANOTHER INTEGRATION METHOD
+TIMESTEP_LINE = 'doAnalyses: TRAN:  Timestep too small; time = 5.15497e-10, timestep = 2.5e-22: trouble with node "m1"'
+
+
+def test_retried_trials_account_for_the_time_step_failures():
+    rows = rows_for(0.6)
+    rows[1][-1] = 1
+    rows[4][-1] = 1
+    assert margin.retries_accounted(f"{TIMESTEP_LINE}\nok\n{TIMESTEP_LINE}\n", [rows]) == 2
+
+
+@pytest.mark.parametrize("failures, retried", [(1, 0), (0, 1), (2, 1)])
+def test_time_step_failures_not_matched_by_retries_fail(failures, retried):
+    rows = rows_for(0.6)
+    for row in rows[:retried]:
+        row[-1] = 1
+    with pytest.raises(MeasureError, match="time-step failures"):
+        margin.retries_accounted("\n".join([TIMESTEP_LINE] * failures), [rows])
+
+
+def test_transient_short_after_every_method_fails():
+    rows = rows_for(0.6)
+    rows[3][-1] = 1
+    rows[3][5] = 0.5e-9
+    assert margin.retries_accounted("\n".join([TIMESTEP_LINE] * 2), [rows]) == 1
+    with pytest.raises(MeasureError, match="stops at"):
+        margin.least_factor("write_1", rows, VDD)
+
+
+def test_deck_retries_each_trial_with_the_second_method(tmp_path):
+    subckts = margin.read_netlist(LATCH)
+    cell, ports, operations = margin.read_description(DESCRIPTION, subckts)
+    text = margin.deck(LATCH, cell, ports, operations, SF, margin.WINDOW)
+    trials = len(operations) * 3     # both window edges and the one trial inside the bisection loop
+    assert text.count("\noption method=gear\n") == trials
+    assert text.count("\noption method=trap\n") == trials
+    assert text.count("let retries = retries + 1") == trials
 
 
 # WORST MARGIN
@@ -187,6 +228,9 @@ def test_missing_description_fails(tmp_path):
     ('low = "a"', 'low = "q"', "nodes must be the two latch nodes"),
     ("[[operation]]", "[[operations]]", "unknown keys \\['operations'\\]"),
     ('name = "reset"', 'name = "reset"\nstate = 1', "keys outside"),
+    ('name = "reset"', 'name = "reset"\nkeep = ["c"]', "kept node 'c' has no start level"),
+    ('name = "reset"', 'name = "reset"\nstart = {a = 0}\nkeep = ["a"]', "kept node a is a node of the latch"),
+    ('name = "reset"', 'name = "reset"\nstart = {a = 0}\nkeep = "a"', "keep must list nodes"),
 ])
 def test_description_faults_fail(tmp_path, old, new, message):
     text = original().replace(old, new, 1)
@@ -223,18 +267,20 @@ def test_window_below_the_least_width_is_raised():
 
 # NGSPICE RUNS
 def test_stand_in_passes(tmp_path, capsys):
-    assert run(tmp_path, LATCH, *TWO) == 0
+    assert run(tmp_path, LATCH, *TWO, "--report", str(tmp_path / "report.txt")) == 0
     out = capsys.readouterr().out
     assert re.search(r"^overall\s+worst margin 1\.\d+ at sf 1\.08 V -40 C", out, re.M)
     assert "6 searches" in out
+    assert (tmp_path / "report.txt").read_text() == out
 
 
 def test_weak_write_stack_fails(tmp_path, capsys):
-    assert run(tmp_path, WEAK, *TWO) == 1
+    assert run(tmp_path, WEAK, *TWO, "--report", str(tmp_path / "report.txt")) == 1
     captured = capsys.readouterr()
     assert re.search(r"^write_0\s+worst margin 1\.0\d+ at sf", captured.out, re.M)
     assert "FAILED: write_0 at sf 1.08 V -40 C" in captured.err
     assert "write_1 at" not in captured.err
+    assert "FAILED: write_0 at sf 1.08 V -40 C" in (tmp_path / "report.txt").read_text()
 
 
 def test_window_whose_outcome_never_changes_fails(tmp_path, capsys):
@@ -268,3 +314,46 @@ def test_drawn_width_just_either_side_of_the_limit(tmp_path):
         _, below = margin.report(found)
         assert found[0][2] == pytest.approx(margin.LIMIT * share, rel=5e-3)
         assert (not below) == passes
+
+
+# KEPT UPSTREAM NODES
+RSTSYNC = ROOT / "build/schematic/arden_rstsync_1.spice"
+RSTSYNC_DESCRIPTION = ROOT / "benches/margin/arden_rstsync_1.toml"
+
+
+def rstsync_operation(tmp_path, name, drop_keep=False):
+    parts = RSTSYNC_DESCRIPTION.read_text().split("[[operation]]")
+    chosen = [part for part in parts[1:] if f'name = "{name}"' in part]
+    assert len(chosen) == 1
+    text = chosen[0]
+    if drop_keep:
+        assert "keep = " in text
+        text = re.sub(r"^keep = .*\n", "", text, flags=re.M)
+    tmp_path.mkdir()
+    return description(tmp_path, parts[0] + "[[operation]]" + text)
+
+
+def test_kept_master_lets_the_reset_synchroniser_slave_write_a_0(tmp_path, capsys):
+    """With RESET_B high the first master writes a 1 whenever CLK is low, so without its nodes kept the
+    slave's 0-write starts from a master that holds a 1 and never flips."""
+    assert RSTSYNC.is_file(), f"no {RSTSYNC}; build it with make cells"
+    kept = margin.check(RSTSYNC, rstsync_operation(tmp_path / "kept", "s1_write_0"), [TT], tmp_path / "a")
+    assert kept[0][2] > margin.LIMIT
+    with pytest.raises(MarginError, match="never changes in the window"):
+        margin.check(RSTSYNC, rstsync_operation(tmp_path / "loose", "s1_write_0", drop_keep=True), [TT],
+                     tmp_path / "b")
+
+
+def test_kept_nodes_are_forced_until_the_pins_return_to_hold():
+    subckts = margin.read_netlist(RSTSYNC)
+    cell, ports, operations = margin.read_description(RSTSYNC_DESCRIPTION, subckts)
+    text = margin.deck(RSTSYNC, cell, ports, operations, TT, margin.WINDOW)
+    off = margin.START_NS + margin.EDGE_NS + margin.WRITE_NS
+    assert f"vkeepfade keepfade 0 pwl(0 1 {off:g}n 1 {off + margin.EDGE_NS:g}n 0)" in text
+    kept = [operation for operation in operations if operation.keep]
+    assert [operation.name for operation in kept] == ["s1_write_0"]
+    assert kept[0].keep == ["xdut.m1", "xdut.m1b"]
+    section = text.split("* S1_WRITE_0\n")[1].split("* ")[0]
+    forced = sorted({node for operation in operations for node in operation.start})
+    for index, node in enumerate(forced):
+        assert f"alter vkeep_{index} dc = {int(node in kept[0].keep)}" in section
