@@ -330,8 +330,10 @@ probe's 64.4 ps on the schematic first, then added R15 to R18.
        data, through a NAND2 of D and RESET_B, so a write during reset writes
        the reset value. The reset synchroniser's first master takes RESET_B
        as its D (the plan, section 2).
-     - Not built yet; listed in the pending list. Our static write and
-       reset margin check over the skewed corners.
+     - ``benches/margin.py`` over tt, ss, ff, sf and fs, three supplies and
+       three temperatures, run by ``make test`` on both synchronisers'
+       schematics: least margin 1.55 (reset) and 1.62 (write) at sf, 1.08 V
+       and -40 C, against 1.2 (``doc/sync.rst``).
 
 The reviewers of the revised scheme and of the jamb-latch stage also worked
 through cases that held: both reset options keep the R1 and R9 cases low node
