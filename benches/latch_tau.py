@@ -163,6 +163,14 @@ def latch_tau(netlist, cell, first, second, levels, outputs, corner, folder):
     return fit
 
 
+def add_corner_arguments(parser):
+    """A corner of the locked limits by name, or a process, supply and temperature; corner_of reads them."""
+    parser.add_argument("--corner", help="a corner of the locked limits")
+    parser.add_argument("--process", choices=("tt", "ss", "ff", "sf", "fs"))
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+
+
 def corner_of(args):
     if args.corner:
         corners = {corner.name: corner for corner in read_corners()}
@@ -183,10 +191,7 @@ def main(argv=None):
     parser.add_argument("second", help="the other latch node, for example xdut.m2")
     parser.add_argument("--pins", nargs="+", default=[], help="held pin states, for example CLK=1 RESET_B=1")
     parser.add_argument("--outputs", nargs="*", default=[], help="output ports, left unloaded")
-    parser.add_argument("--corner", help="a corner of the locked limits")
-    parser.add_argument("--process", choices=("tt", "ss", "ff", "sf", "fs"))
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
+    add_corner_arguments(parser)
     parser.add_argument("--out", type=Path, default=ROOT / "build/latch_tau")
     args = parser.parse_args(argv)
 

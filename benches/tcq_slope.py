@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from arden.characterise import CONTROL, CharacteriseError, run_ngspice  # noqa: E402
 from arden.measure import MeasureError, crossing, read_table  # noqa: E402
-from latch_tau import SUPPLIES, TauError, corner_of, latch_tau, parse_levels, subckt_ports  # noqa: E402
+from latch_tau import (SUPPLIES, TauError, add_corner_arguments, corner_of, latch_tau, parse_levels,  # noqa: E402
+                       subckt_ports)
 
 SHARE = 0.6
 CLOCK_SLEW = 60e-12
@@ -280,10 +281,7 @@ def main(argv=None):
     parser.add_argument("--outputs", nargs="*", default=[], help="further output ports, left unloaded")
     parser.add_argument("--master", nargs=2, metavar=("FIRST", "SECOND"),
                         help="master latch nodes, for a divergence tau beside the slope tau")
-    parser.add_argument("--corner", help="a corner of the locked limits")
-    parser.add_argument("--process", choices=("tt", "ss", "ff", "sf", "fs"))
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
+    add_corner_arguments(parser)
     parser.add_argument("--out", type=Path, default=ROOT / "build/tcq_slope")
     args = parser.parse_args(argv)
 

@@ -1,15 +1,13 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
 
 from arden.measure import MeasureError
+from bench_loader import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("latch_tau", ROOT / "benches/latch_tau.py")
-latch_tau = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(latch_tau)
+latch_tau = load_bench("latch_tau")
 TauError = latch_tau.TauError
 
 STEP = 0.5e-12

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 from pathlib import Path
@@ -6,12 +5,11 @@ from pathlib import Path
 import pytest
 
 from arden.measure import MeasureError
+from bench_loader import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-SPEC = importlib.util.spec_from_file_location("margin", ROOT / "benches/margin.py")
-margin = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(margin)
+margin = load_bench("margin")
 MarginError = margin.MarginError
 
 LATCH = CASES / "jamb_latch.spice"

@@ -6,20 +6,18 @@ the broken-loop output m1b equals the swept gate. Three fixed points mean the la
 one means only the reset state is left. The least width factor with one fixed point is the static threshold,
 found without any transient, and the two methods must agree.
 """
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
 
 from arden.characterise import run_ngspice
+from bench_loader import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/schematic/arden_sync2_1.spice"
 DESCRIPTION = ROOT / "benches/margin/arden_sync2_1.toml"
-SPEC = importlib.util.spec_from_file_location("margin", ROOT / "benches/margin.py")
-margin = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(margin)
+margin = load_bench("margin")
 
 WORST = margin.Condition("sf", 1.08, -40.0)        # worst condition of m1_reset in the full run
 RESET_NM = 1000                                    # drawn width of xnm1r

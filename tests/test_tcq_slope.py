@@ -1,4 +1,3 @@
-import importlib.util
 import math
 from pathlib import Path
 
@@ -6,12 +5,11 @@ import pytest
 
 from arden.characterise import Corner
 from arden.measure import MeasureError
+from bench_loader import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-SPEC = importlib.util.spec_from_file_location("tcq_slope", ROOT / "benches/tcq_slope.py")
-tcq_slope = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(tcq_slope)
+tcq_slope = load_bench("tcq_slope")
 TauError = tcq_slope.TauError
 
 TYP = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
