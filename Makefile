@@ -28,11 +28,11 @@ extract: cells
 	$(TIME) extract -- signoff extract signoff/arden.toml
 
 characterise: extract
-	$(TIME) characterise -- $(PY) -m arden characterise $(LOGIC_CELLS)
+	$(TIME) characterise -- $(PY) -m arden.timing characterise $(LOGIC_CELLS)
 
 views: characterise
-	$(TIME) liberty -- $(PY) -m arden.liberty --cells $(LOGIC_CELLS) --physical $(PHYSICAL_CELLS)
-	$(TIME) verilog -- $(PY) -m arden.verilog
+	$(TIME) liberty -- $(PY) -m arden.timing.liberty --cells $(LOGIC_CELLS) --physical $(PHYSICAL_CELLS)
+	$(TIME) verilog -- $(PY) -m arden.timing.verilog
 
 # COMMITTED VIEWS
 # signoff's rebuilt check holds these equal to what CI builds
@@ -42,8 +42,8 @@ update-views: views
 	cp build/verilog/*.v verilog/
 
 compare: characterise taus-extracted
-	$(TIME) compare-characterise -- $(PY) -m arden characterise $(KIT_CELLS)
-	$(PY) -m arden.compare --pairs arden_inv_1:sg13g2_inv_1 arden_dfrq_1:sg13g2_dfrbpq_1 arden_dfrq_1:sg13g2_dfrbp_1 \
+	$(TIME) compare-characterise -- $(PY) -m arden.timing characterise $(KIT_CELLS)
+	$(PY) -m arden.timing.compare --pairs arden_inv_1:sg13g2_inv_1 arden_dfrq_1:sg13g2_dfrbpq_1 arden_dfrq_1:sg13g2_dfrbp_1 \
 	  --taus build/taus --out doc/compare.rst
 
 # ROW BLOCK

@@ -1,5 +1,4 @@
 import argparse
-import importlib.util
 import sys
 import traceback
 from pathlib import Path
@@ -7,19 +6,12 @@ from pathlib import Path
 import hdl21 as h
 import ihp_hdl21
 
-from .draw import draw_cell, draw_tap, stick_count
-from .lef import cell_lef, site_lef
-from .stick import Device
-from .template import build_template
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def load_cell(path):
-    spec = importlib.util.spec_from_file_location(f"cells.{path.stem}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from . import BUILD
+from .cells import load_cell
+from .layout.draw import draw_cell, draw_tap, stick_count
+from .layout.lef import cell_lef, site_lef
+from .layout.stick import Device
+from .layout.template import build_template
 
 
 # SCHEMATIC TO DEVICES
@@ -74,7 +66,7 @@ def build(path, out, schematic_only=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arden build")
     parser.add_argument("cells", nargs="+", type=Path)
-    parser.add_argument("--out", type=Path, default=ROOT / "build")
+    parser.add_argument("--out", type=Path, default=BUILD)
     parser.add_argument("--schematic-only", action="store_true", help="write the netlist and draw nothing")
     parser.add_argument("--stick", action="store_true", help="print the stick count and the compacted width")
     args = parser.parse_args(argv)

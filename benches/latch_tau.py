@@ -7,8 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from arden.characterise import CONTROL, CharacteriseError, Corner, read_corners, run_ngspice  # noqa: E402
-from arden.measure import MeasureError, read_table  # noqa: E402
+from arden.spice.measure import MeasureError, read_table  # noqa: E402
+from arden.spice.run import CONTROL, Corner, SpiceError, read_corners, run_ngspice  # noqa: E402
 
 SWEEP_STEP = 0.5e-3
 OFFSET = 1e-3
@@ -200,7 +200,7 @@ def main(argv=None):
         label = f"{args.cell}_{args.first}_{args.second}_{corner.name}".replace(".", "_")
         fit = latch_tau(args.netlist, args.cell, args.first.lower(), args.second.lower(),
                         parse_levels(args.pins), args.outputs, corner, args.out / label)
-    except (TauError, CharacteriseError, MeasureError) as err:
+    except (TauError, SpiceError, MeasureError) as err:
         print(f"latch_tau: FAILED: {err}", file=sys.stderr)
         return 1
     print(f"{args.cell} {args.first}/{args.second} at {corner.name} "

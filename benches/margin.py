@@ -12,8 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from arden.characterise import CONTROL, CharacteriseError, run_ngspice  # noqa: E402
-from arden.measure import MeasureError  # noqa: E402
+from arden.spice.measure import MeasureError  # noqa: E402
+from arden.spice.run import CONTROL, SpiceError, run_ngspice  # noqa: E402
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 VOLTAGES = (1.08, 1.2, 1.32)
@@ -494,7 +494,7 @@ def main(argv=None):
         results = check(args.netlist, args.description,
                         conditions(args.processes, args.voltages, args.temperatures), args.out,
                         tuple(args.window), args.workers)
-    except (MarginError, CharacteriseError, MeasureError) as err:
+    except (MarginError, SpiceError, MeasureError) as err:
         failures = [f"margin: FAILED: {err}"]
         write_report(args.report, failures)
         print(failures[0], file=sys.stderr)

@@ -7,8 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from arden.characterise import CONTROL, CharacteriseError, run_ngspice  # noqa: E402
-from arden.measure import MeasureError, crossing, read_table  # noqa: E402
+from arden.spice.measure import MeasureError, crossing, read_table  # noqa: E402
+from arden.spice.run import CONTROL, SpiceError, run_ngspice  # noqa: E402
 from latch_tau import (SUPPLIES, TauError, add_corner_arguments, corner_of, latch_tau, parse_levels,  # noqa: E402
                        subckt_ports)
 
@@ -314,7 +314,7 @@ def main(argv=None):
                 share = agreement(fit["tau"], divergence["tau"])
                 print(f"slope against divergence: {share:+.1%}, within {AGREEMENT:.0%}")
         print(f"ngspice runs: {bench.runs}")
-    except (TauError, CharacteriseError, MeasureError) as err:
+    except (TauError, SpiceError, MeasureError) as err:
         print(f"tcq_slope: FAILED: {err}", file=sys.stderr)
         return 1
     return 0

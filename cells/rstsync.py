@@ -1,4 +1,4 @@
-from arden.jamb import synchroniser
+from arden.schematic.jamb import synchroniser
 
 NAME = "arden_rstsync_1"
 PORTS = ["CLK", "RESET_B", "Q"]

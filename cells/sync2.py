@@ -1,4 +1,4 @@
-from arden.jamb import synchroniser
+from arden.schematic.jamb import synchroniser
 
 NAME = "arden_sync2_1"
 PORTS = ["CLK", "D", "RESET_B", "Q"]

@@ -1,10 +1,10 @@
 Characterisation
 ================
 
-Every logic cell is characterised by ``arden characterise`` (``arden/characterise.py``) on the netlist that
+Every logic cell is characterised by ``python -m arden.timing characterise`` (``arden/timing/characterise.py``) on the netlist that
 ``signoff extract`` writes to ``build/extracted``, with the kit's ngspice models at each corner of the locked
-limits. The results go to ``build/characterise/CELL/CORNER.json``. ``arden/liberty.py`` turns them into one
-Liberty library per corner, and ``arden/verilog.py`` writes each cell's Verilog model with its ``specify``
+limits. The results go to ``build/characterise/CELL/CORNER.json``. ``arden/timing/liberty.py`` turns them into one
+Liberty library per corner, and ``arden/timing/verilog.py`` writes each cell's Verilog model with its ``specify``
 delays taken from the typical Liberty. ``make update-views`` copies the built views into ``liberty/`` and
 ``verilog/``, and signoff's rebuilt check holds the committed copies equal to what CI builds.
 
@@ -38,7 +38,7 @@ Flip-flops
 ----------
 
 A cell file that names the roles of its pins in ``SEQUENTIAL`` (clock, data, clear, output) is characterised
-as a flip-flop by ``arden/sequential.py``. It gets CLK to Q and RESET_B to Q tables, setup, hold, recovery,
+as a flip-flop by ``arden/timing/sequential.py``. It gets CLK to Q and RESET_B to Q tables, setup, hold, recovery,
 removal and minimum pulse widths, pin capacitances, internal power and the leakage of every state, and
 the Liberty writer gives it an ``ff`` group. ``doc/dfrq.rst`` lists the tables and states once the criterion
 of the constraint searches, which run as bisections inside ngspice.

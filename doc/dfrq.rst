@@ -445,7 +445,7 @@ Timing
 ======
 
 ``arden characterise`` builds the flip-flop's Liberty at the three corners from the netlist that
-``signoff extract`` writes (``arden/sequential.py``). signoff's logic, liberty and arcs checks pass on it at
+``signoff extract`` writes (``arden/timing/sequential.py``). signoff's logic, liberty and arcs checks pass on it at
 every corner.
 
 .. list-table::

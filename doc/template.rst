@@ -3,7 +3,7 @@ Row template
 
 Our cells sit in an 8-track row of 3.36 um on a site of 0.48 x 3.36 um (``arden_site``, CLASS CORE, SYMMETRY Y). Rows share rails. Even rows are upright and odd rows are flipped about x, so two rows face each other across one VDD rail and their NWells merge. The cells do not abut sg13g2_stdcell, whose rows are 3.78 um high.
 
-Every value below is computed in ``arden/template.py`` and ``arden/draw.py`` from the kit's DRC rule table. The values were confirmed with the kit's DRC through ``signoff run signoff/arden.toml`` (checks drc and abutment) on ``arden_inv_1``, ``arden_tap_1`` and ``arden_dfrq_1`` alone and abutted in every flip, and in the routed row block.
+Every value below is computed in ``arden/layout/template.py`` and the drawing steps in ``arden/layout/`` from the kit's DRC rule table. The values were confirmed with the kit's DRC through ``signoff run signoff/arden.toml`` (checks drc and abutment) on ``arden_inv_1``, ``arden_tap_1`` and ``arden_dfrq_1`` alone and abutted in every flip, and in the routed row block.
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,9 @@
 import pytest
 
-from arden.characterise import (Arc, CellSpec, CharacteriseError, arc_job, arcs_of, lef_area, measure_point,
-                                pin_capacitance, read_corners, run_ngspice, subckt_ports, worst_tables)
-from arden.measure import MeasureError
+from arden.spice.measure import MeasureError
+from arden.spice.run import SpiceError, read_corners, run_ngspice, subckt_ports
+from arden.timing.characterise import (Arc, CellSpec, arc_job, arcs_of, lef_area, measure_point, pin_capacitance,
+                                       worst_tables)
 
 LIMITS = """kind = "cells"
 kit = "{kit}"
@@ -27,19 +28,19 @@ def test_corners_of_the_project():
 def test_wrong_kit_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(LIMITS.format(kit="nokit"))
-    with pytest.raises(CharacteriseError, match="nokit"):
+    with pytest.raises(SpiceError, match="nokit"):
         read_corners(path)
 
 
 def test_missing_and_garbled_limits_fail(tmp_path):
-    with pytest.raises(CharacteriseError, match="no limits file"):
+    with pytest.raises(SpiceError, match="no limits file"):
         read_corners(tmp_path / "none.toml")
     path = tmp_path / "limits.toml"
     path.write_text("[[corner]\nname = ")
-    with pytest.raises(CharacteriseError, match="garbled"):
+    with pytest.raises(SpiceError, match="garbled"):
         read_corners(path)
     path.write_text(LIMITS.format(kit="ihp-sg13g2").replace('vdd = 1.2\n', ''))
-    with pytest.raises(CharacteriseError, match="garbled"):
+    with pytest.raises(SpiceError, match="garbled"):
         read_corners(path)
 
 
@@ -55,12 +56,12 @@ def test_slowest_side_state_in_either_order(order):
 
 
 def test_unmeasured_point_fails():
-    with pytest.raises(CharacteriseError, match="not measured"):
+    with pytest.raises(SpiceError, match="not measured"):
         worst_tables([tables(None)])
 
 
 def test_no_side_state_fails():
-    with pytest.raises(CharacteriseError):
+    with pytest.raises(SpiceError):
         worst_tables([])
 
 
@@ -71,31 +72,31 @@ def test_largest_capacitance_in_either_order(order):
 
 
 def test_missing_edge_charge_fails():
-    with pytest.raises(CharacteriseError, match="no fall charge"):
+    with pytest.raises(SpiceError, match="no fall charge"):
         pin_capacitance([("A", {"rise": 0.002})])
 
 
 # CELL FILES
 def test_missing_netlist_and_subcircuit_fail(tmp_path):
-    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+    with pytest.raises(SpiceError, match="no extracted netlist"):
         subckt_ports(tmp_path / "none.spice", "t_cell")
     path = tmp_path / "t.spice"
     path.write_text(".subckt other A Y VDD VSS\n.ends\n")
-    with pytest.raises(CharacteriseError, match="no subcircuit t_cell"):
+    with pytest.raises(SpiceError, match="no subcircuit t_cell"):
         subckt_ports(path, "t_cell")
 
 
 def test_lef_without_size_fails(tmp_path):
     path = tmp_path / "t.lef"
     path.write_text("MACRO t_cell\n  CLASS CORE ;\nEND t_cell\n")
-    with pytest.raises(CharacteriseError, match="no SIZE"):
+    with pytest.raises(SpiceError, match="no SIZE"):
         lef_area(path, "t_cell")
     path.write_text("MACRO t_cell\n  SIZE 1.440 BY 3.360 ;\nEND t_cell\n")
     assert lef_area(path, "t_cell") == pytest.approx(4.8384)
 
 
 def test_function_of_an_unknown_pin_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="not inputs"):
+    with pytest.raises(SpiceError, match="not inputs"):
         arcs_of(spec(tmp_path, {"Y": "!(A&B)"}))
 
 
@@ -107,19 +108,19 @@ def test_nand_arcs(tmp_path):
 
 def test_sequential_arc_is_refused_until_it_has_a_stimulus(tmp_path):
     arc = Arc("Q", "CLK", "rising_edge", "non_unate", ((),))
-    with pytest.raises(CharacteriseError, match="no stimulus"):
+    with pytest.raises(SpiceError, match="no stimulus"):
         arc_job(spec(tmp_path), None, arc, (), tmp_path)
 
 
 # NGSPICE
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(CharacteriseError, match="not on PATH"):
+    with pytest.raises(SpiceError, match="not on PATH"):
         run_ngspice(tmp_path / "run", "* t\n.end\n")
 
 
 def test_deck_error_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="ngspice failed"):
+    with pytest.raises(SpiceError, match="ngspice failed"):
         run_ngspice(tmp_path / "run", "* t\nv1 a 0 1\nx1 a unknown_cell\n.control\nop\n.endc\n.end\n")
 
 
@@ -161,5 +162,5 @@ def test_point_whose_output_does_not_settle_fails(tmp_path):
 
 
 def test_ignored_netlist_line_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="ignored"):
+    with pytest.raises(SpiceError, match="ignored"):
         run_ngspice(tmp_path / "run", "* t\nr1 a 0\nv1 a 0 1\n.control\nop\n.endc\n.end\n")

@@ -1,6 +1,6 @@
 import pytest
 
-from arden.compare import CompareError, at, read
+from arden.timing.compare import CompareError, at, read
 
 
 def test_missing_result_fails(tmp_path):
@@ -24,14 +24,14 @@ def test_point_off_the_grid_fails():
 
 
 def test_loop_tau_is_read_once(tmp_path):
-    from arden.compare import read_tau
+    from arden.timing.compare import read_tau
     (tmp_path / "t_ff_master_typ_1p20V_25C.txt").write_text("t_ff m1/m2 at typ\ntau_ps = 51.0\n")
     assert read_tau(tmp_path, "t_ff", "master", "typ_1p20V_25C") == 51.0
 
 
 @pytest.mark.parametrize("text", ["", "tau_ps = 51.0\ntau_ps = 52.0\n", "tau_ps = fifty\n"])
 def test_missing_doubled_or_garbled_tau_fails(tmp_path, text):
-    from arden.compare import read_tau
+    from arden.timing.compare import read_tau
     (tmp_path / "t_ff_master_typ_1p20V_25C.txt").write_text(text)
     with pytest.raises(CompareError):
         read_tau(tmp_path, "t_ff", "master", "typ_1p20V_25C")

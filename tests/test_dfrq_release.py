@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from arden.characterise import LIMITS, run_ngspice
+from arden.spice.run import LIMITS, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/dfrq_release.sp"

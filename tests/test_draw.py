@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from arden.draw import DrawError, draw_cell
-from arden.rules import kit_rules
-from arden.stick import Device
-from arden.template import build_template
+from arden.layout.draw import DrawError, draw_cell
+from arden.layout.rules import kit_rules
+from arden.layout.stick import Device
+from arden.layout.template import build_template
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -45,7 +45,7 @@ def test_bad_cell_file_fails_the_build(tmp_path, case, cell):
 
 
 def spaced_canvas(gap):
-    from arden.draw import Canvas
+    from arden.layout.canvas import Canvas
     rules = kit_rules()
     canvas = Canvas("t_space", rules)
     canvas.m1("A", 0.1, 1.0, 0.6, 1.3)
@@ -54,13 +54,13 @@ def spaced_canvas(gap):
 
 
 def test_metal_space_at_the_rule_passes():
-    from arden.draw import check_metal
+    from arden.layout.checks import check_metal
     canvas, rules = spaced_canvas(kit_rules()("M1.b"))
     check_metal(canvas, rules, 1.44, build_template())
 
 
 def test_metal_space_one_grid_step_under_the_rule_fails():
-    from arden.draw import check_metal
+    from arden.layout.checks import check_metal
     rules = kit_rules()
     canvas, rules = spaced_canvas(round(rules("M1.b") - rules.grid, 6))
     with pytest.raises(DrawError, match="closer than M1.b"):
@@ -68,7 +68,8 @@ def test_metal_space_one_grid_step_under_the_rule_fails():
 
 
 def test_metal_one_grid_step_inside_the_side_margin_fails():
-    from arden.draw import Canvas, check_metal
+    from arden.layout.canvas import Canvas
+    from arden.layout.checks import check_metal
     rules = kit_rules()
     template = build_template()
     canvas = Canvas("t_side", rules)
@@ -128,7 +129,8 @@ def test_hint_that_misses_a_device_fails():
 
 
 def test_notch_inside_a_net_is_filled():
-    from arden.draw import Canvas, close_notches
+    from arden.layout.canvas import Canvas
+    from arden.layout.checks import close_notches
     import klayout.db as db
     canvas = Canvas("t_notch", kit_rules())
     canvas.m1("A", 0.2, 1.0, 0.6, 1.2)
@@ -160,7 +162,7 @@ def test_unpaired_nmos_column_has_no_pmos_gate():
 
 
 def test_stick_count_of_a_nand_beside_an_inverter():
-    from arden.draw import stick_count
+    from arden.layout.draw import stick_count
     devices = [
         Device("na", "n", "Y", "A", "x", 0.42), Device("nb", "n", "x", "B", "VSS", 0.42),
         Device("pa", "p", "Y", "A", "VDD", 0.42), Device("pb", "p", "Y", "B", "VDD", 0.42),
@@ -175,7 +177,8 @@ def test_stick_count_of_a_nand_beside_an_inverter():
 @pytest.mark.parametrize("height,fails", [(0.45, False), (0.445, True)])
 def test_metal_piece_at_and_just_under_the_least_area(height, fails):
     # 0.2 um wide: 0.45 um holds M1.d (0.09 um2) exactly, one grid step less does not
-    from arden.draw import Canvas, check_metal
+    from arden.layout.canvas import Canvas
+    from arden.layout.checks import check_metal
     rules = kit_rules()
     assert rules("M1.d") == pytest.approx(0.09)
     canvas = Canvas("t_area", rules)

@@ -1,6 +1,6 @@
 import pytest
 
-from arden.logic import LogicError, evaluate, parse, side_states, unateness, verilog
+from arden.timing.logic import LogicError, evaluate, parse, side_states, unateness, verilog
 
 
 @pytest.mark.parametrize("function,values,expected", [

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from arden.measure import MeasureError
+from arden.spice.measure import MeasureError
 from bench_loader import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from arden.characterise import run_ngspice
+from arden.spice.run import run_ngspice
 from bench_loader import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent

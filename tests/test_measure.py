@@ -1,6 +1,6 @@
 import pytest
 
-from arden.measure import MeasureError, crossing, integral, read_table, settled, transition
+from arden.spice.measure import MeasureError, crossing, integral, read_table, settled, transition
 
 TIME = [0.0, 1.0, 2.0, 3.0, 4.0]
 RAMP = [0.0, 0.0, 0.6, 1.2, 1.2]

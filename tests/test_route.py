@@ -1,8 +1,8 @@
 import pytest
 
-from arden.route import M2, RouteError, Router, Terminal, _pieces
-from arden.rules import kit_rules
-from arden.template import build_template
+from arden.layout.route import M2, RouteError, Router, Terminal, _pieces
+from arden.layout.rules import kit_rules
+from arden.layout.template import build_template
 
 RULES = kit_rules()
 TEMPLATE = build_template(RULES)

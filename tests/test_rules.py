@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from arden.rules import RuleError, Rules, kit_rules, layer_map_path
+from arden.layout.rules import RuleError, Rules, kit_rules, layer_map_path
 
 
 def test_missing_table(tmp_path):

@@ -2,10 +2,10 @@ import copy
 
 import pytest
 
-from arden.characterise import CONTROL, Corner, run_ngspice
-from arden.liberty import LibertyError, library
-from arden.measure import MeasureError
-from arden.sequential import STEPS, assemble, parse_search, search_control
+from arden.spice.measure import MeasureError
+from arden.spice.run import CONTROL, Corner, run_ngspice
+from arden.timing.liberty import LibertyError, library
+from arden.timing.sequential import STEPS, assemble, parse_search, search_control
 
 CORNER = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 

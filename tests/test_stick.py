@@ -1,4 +1,4 @@
-from arden.stick import Device, breaks, euler_trails, stick
+from arden.layout.stick import Device, breaks, euler_trails, stick
 
 
 def inverter():

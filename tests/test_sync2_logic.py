@@ -5,8 +5,8 @@ import hdl21 as h
 import ihp_hdl21
 import pytest
 
-from arden.characterise import CONTROL, run_ngspice
-from arden.measure import MeasureError, read_table
+from arden.spice.measure import MeasureError, read_table
+from arden.spice.run import CONTROL, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/schematic/arden_sync2_1.spice"

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from arden.characterise import Corner
-from arden.measure import MeasureError
+from arden.spice.measure import MeasureError
+from arden.spice.run import Corner
 from bench_loader import load_bench
 
 ROOT = Path(__file__).resolve().parent.parent

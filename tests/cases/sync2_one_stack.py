@@ -1,11 +1,11 @@
-from arden.jamb import Cell, synchroniser
+from arden.schematic.jamb import JambCell, synchroniser
 
 NAME = "case_sync2_one_stack"
 PORTS = ["CLK", "D", "RESET_B", "Q"]
 DIRECTIONS = {"CLK": "INPUT", "D": "INPUT", "RESET_B": "INPUT", "Q": "OUTPUT"}
 
 
-class OneStack(Cell):
+class OneStack(JambCell):
     # Each latch keeps its set stack and reset device but loses the clear stack, so nothing writes a 0.
     def jamb(self, node, clock, set_gate, clear_gate, reset):
         size = self.sizes

@@ -1,19 +1,14 @@
 import json
 import os
 import re
-import shutil
-import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import logic
-from .measure import MeasureError, crossing, integral, read_table, settled, transition
-
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff/arden.limits.toml"
-KIT = "ihp-sg13g2"
+from ..spice.measure import MeasureError, crossing, grid, integral, read_table, settled, transition
+from ..spice.run import CONTROL, SpiceError, header, run_ngspice
+from . import logic, sequential
+from .logic import when_of
 
 SLEWS_NS = (0.02, 0.06, 0.15, 0.35, 0.8)
 LOADS_PF = (0.001, 0.004, 0.01, 0.025, 0.06)
@@ -21,18 +16,6 @@ START_NS = 0.05
 SETTLE_NS = 1.0
 SETTLE_NS_PER_PF = 40.0
 SETTLED_SHARE = 0.02
-
-
-class CharacteriseError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 @dataclass
@@ -60,42 +43,15 @@ class Arc:
     when: str = ""
 
 
-# CORNERS
-def read_corners(path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"no limits file {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-        found = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in data["corner"]]
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as err:
-        raise CharacteriseError(f"limits file {path} garbled: {err}") from None
-    if data.get("kit") != KIT:
-        raise CharacteriseError(f"limits file {path} is for kit {data.get('kit')!r}, not {KIT}")
-    if not found:
-        raise CharacteriseError(f"limits file {path} names no corner")
-    return found
-
-
 # CELL DESCRIPTION
-def subckt_ports(netlist, name):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", netlist.read_text(), re.M | re.I)
-    if not match:
-        raise CharacteriseError(f"{netlist} holds no subcircuit {name}")
-    return match.group(1).split()
-
-
 def lef_area(path, name):
     path = Path(path)
     if not path.is_file():
-        raise CharacteriseError(f"no LEF {path}")
+        raise SpiceError(f"no LEF {path}")
     block = re.search(rf"MACRO\s+{re.escape(name)}\b(.*?)END\s+{re.escape(name)}\b", path.read_text(), re.S)
     size = block and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", block.group(1))
     if not size:
-        raise CharacteriseError(f"{path} gives no SIZE for {name}")
+        raise SpiceError(f"{path} gives no SIZE for {name}")
     return round(float(size.group(1)) * float(size.group(2)), 4)
 
 
@@ -105,7 +61,7 @@ def arcs_of(spec):
         tree = logic.parse(function)
         unknown = logic.names(tree) - set(spec.inputs)
         if unknown:
-            raise CharacteriseError(f"{spec.name}: function of {output} names {sorted(unknown)}, which are not inputs")
+            raise SpiceError(f"{spec.name}: function of {output} names {sorted(unknown)}, which are not inputs")
         for pin in spec.inputs:
             if pin not in logic.names(tree):
                 continue
@@ -116,57 +72,6 @@ def arcs_of(spec):
             found.append(Arc(output, pin, "combinational", sense,
                              tuple(tuple(sorted(state.items())) for state, _ in states)))
     return found
-
-
-# NGSPICE
-# ngspice goes on past a line it cannot read, so its warnings of that kind fail the run too
-FAILURE = re.compile(r"\berror\b|fatal|ignored|could not find|unknown subckt|no such vector|"
-                     r"timestep too small|singular matrix", re.I)
-
-
-def run_ngspice(folder, deck, allowed=None):
-    """Run one deck in its own folder. Failure lines that match allowed are left to the caller to account for."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT
-    init = kit / "libs.tech/ngspice/.spiceinit"
-    if not init.is_file():
-        raise CharacteriseError(f"no {init}; is PDK_ROOT set?")
-    shutil.copy(init, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CharacteriseError("ngspice is not on PATH") from None
-    log = run.stdout + run.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if FAILURE.search(line) and not (allowed and allowed.search(line))]
-    if run.returncode != 0 or errors:
-        raise CharacteriseError(f"ngspice failed in {folder} (exit {run.returncode}): {'; '.join(errors[:3])}")
-    return log
-
-
-def header(spec, corner, title):
-    ports = spec.ports or subckt_ports(spec.netlist, spec.name)
-    missing = set(spec.inputs + spec.outputs + ["VDD", "VSS"]) - set(ports)
-    if missing:
-        raise CharacteriseError(f"{spec.name}: the netlist lacks ports {sorted(missing)}")
-    lines = [f"* {spec.name} {title} at {corner.name}",
-             f".lib cornerMOSlv.lib mos_{corner.process}",
-             f".include {Path(spec.netlist).resolve()}",
-             f".temp {corner.temp:g}",
-             f".param vdd={corner.vdd:g}",
-             "vvdd VDD 0 {vdd}",
-             "vvss VSS 0 0",
-             f"xdut {' '.join(ports)} {spec.name}"]
-    return lines
-
-
-CONTROL = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
 
 
 # LEAKAGE
@@ -202,14 +107,10 @@ def _vectors(count):
     return [tuple((number >> bit) & 1 for bit in reversed(range(count))) for number in range(2 ** count)]
 
 
-def when_of(state):
-    return "&".join(pin if level else f"!{pin}" for pin, level in sorted(dict(state).items()))
-
-
 # COMBINATIONAL ARCS
 def arc_job(spec, corner, arc, state, folder):
     if arc.timing_type != "combinational":
-        raise CharacteriseError(f"{spec.name}: no stimulus for timing type {arc.timing_type} yet")
+        raise SpiceError(f"{spec.name}: no stimulus for timing type {arc.timing_type} yet")
     side = dict(state)
     lines = header(spec, corner, f"{arc.related} to {arc.pin}")
     lines += [".param slew=20p start=0 end=1",
@@ -235,7 +136,7 @@ def arc_job(spec, corner, arc, state, folder):
 
     def collect():
         size = (len(spec.slews), len(spec.loads))
-        tables = {key: _grid(*size) for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+        tables = {key: grid(*size) for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                                "rise_power", "fall_power")}
         charge = {}
         for edge, i, j, slew, load, name in points:
@@ -249,10 +150,6 @@ def arc_job(spec, corner, arc, state, folder):
         return {"state": side, "tables": tables, "capacitance": charge}
 
     return "\n".join(lines), collect
-
-
-def _grid(rows, columns):
-    return [[None] * columns for _ in range(rows)]
 
 
 def measure_point(path, arc, vdd, edge, slew, load):
@@ -284,7 +181,7 @@ def measure_point(path, arc, vdd, edge, slew, load):
 def worst_tables(results):
     """Largest value at every point over the side states of one arc."""
     if not results:
-        raise CharacteriseError("no side state was simulated")
+        raise SpiceError("no side state was simulated")
     merged = {}
     for key in results[0]["tables"]:
         grids = [result["tables"][key] for result in results]
@@ -296,7 +193,7 @@ def worst_tables(results):
 
 def _value(value, key):
     if value is None:
-        raise CharacteriseError(f"table {key} has a point that was not measured")
+        raise SpiceError(f"table {key} has a point that was not measured")
     return value
 
 
@@ -307,7 +204,7 @@ def pin_capacitance(results):
         entry = pins.setdefault(related, {"rise": 0.0, "fall": 0.0})
         for edge in ("rise", "fall"):
             if edge not in charge:
-                raise CharacteriseError(f"pin {related} has no {edge} charge")
+                raise SpiceError(f"pin {related} has no {edge} charge")
             entry[edge] = max(entry[edge], charge[edge])
     return {pin: {"rise_capacitance": value["rise"], "fall_capacitance": value["fall"],
                   "capacitance": (value["rise"] + value["fall"]) / 2} for pin, value in pins.items()}
@@ -315,8 +212,6 @@ def pin_capacitance(results):
 
 # DRIVER
 def characterise(specs, corners, out, workers=None):
-    from . import sequential
-
     workers = workers or os.cpu_count() or 1
     jobs = []
     for spec in specs:

@@ -2,13 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from .characterise import CharacteriseError, characterise, read_corners
-from .cells import BUILD, spec_for
-from .measure import MeasureError
+from .. import BUILD
+from ..spice.measure import MeasureError
+from ..spice.run import SpiceError, read_corners
+from .characterise import characterise
+from .specs import spec_for
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="arden")
+    parser = argparse.ArgumentParser(prog="arden.timing")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("characterise", help="ngspice tables from the netlists of signoff extract")
     run.add_argument("cells", nargs="+")
@@ -22,12 +24,12 @@ def main(argv=None):
         if args.corner:
             unknown = set(args.corner) - {c.name for c in corners}
             if unknown:
-                raise CharacteriseError(f"unknown corners {sorted(unknown)}")
+                raise SpiceError(f"unknown corners {sorted(unknown)}")
             corners = [c for c in corners if c.name in args.corner]
         specs = [spec_for(name) for name in args.cells]
         for path in characterise(specs, corners, args.out, args.jobs):
             print(f"wrote {path}")
-    except (CharacteriseError, MeasureError) as err:
+    except (SpiceError, MeasureError) as err:
         print(f"arden characterise: {err}", file=sys.stderr)
         return 1
     return 0

@@ -1,7 +1,8 @@
 import re
 
-from .characterise import CONTROL, CharacteriseError, _grid, header, when_of
-from .measure import MeasureError, crossing, integral, read_table, transition
+from ..spice.measure import MeasureError, crossing, grid, integral, read_table, transition
+from ..spice.run import CONTROL, SpiceError, header
+from .logic import when_of
 
 CONSTRAINT_SLEWS_NS = (0.02, 0.15, 0.6)
 STEPS = 11                   # bisection steps of a constraint search
@@ -203,7 +204,6 @@ class Sequential:
         s.param("rd", ramp(0.02) * 1e-9)
         s.param("t2", 3e-9)
         tc50 = "(t2+rc/2)"
-        low_first = kind in ("setup_rise", "hold_fall", "recovery", "removal", "mpw_high", "mpw_low")
         if kind in ("setup_rise", "setup_fall"):
             d0 = 0 if kind == "setup_rise" else 1
             s.source(self.clock, step_source("0", [(f"{FIRST}", fast, "vdd"), (f"{FALL}", fast, "0"), ("t2", "rc", "vdd")]))
@@ -240,7 +240,7 @@ class Sequential:
             s.source(self.clear, pulse_source("vdd", "0"))
             target, capture = 0, None
         else:
-            raise CharacteriseError(f"no stimulus for constraint {kind}")
+            raise SpiceError(f"no stimulus for constraint {kind}")
 
         pulse = kind.startswith("mpw")
         related = CONSTRAINT_SLEWS_NS
@@ -435,10 +435,10 @@ def jobs(spec, corner, base):
 
 
 def _table(values, rows, columns):
-    grid = _grid(rows, columns)
+    table = grid(rows, columns)
     for (i, j), value in values.items():
-        grid[i][j] = value
-    return grid
+        table[i][j] = value
+    return table
 
 
 def assemble(spec, corner, outcomes):
@@ -447,7 +447,7 @@ def assemble(spec, corner, outcomes):
     size = (len(spec.slews), len(spec.loads))
 
     # CLOCK TO Q
-    tables = {name: _grid(*size) for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+    tables = {name: grid(*size) for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                               "rise_power", "fall_power")}
     passive = {"rise_power": [None] * size[0], "fall_power": [None] * size[0]}
     clock_charge = {"rise": 0.0, "fall": 0.0}
@@ -465,7 +465,7 @@ def assemble(spec, corner, outcomes):
                 clock_charge[edge] = max(clock_charge[edge], point[f"clock_{edge}_pf"])
 
     # RESET_B TO Q, SLOWEST CLOCK LEVEL
-    clear_tables = {name: _grid(*size) for name in ("cell_fall", "fall_transition", "fall_power")}
+    clear_tables = {name: grid(*size) for name in ("cell_fall", "fall_transition", "fall_power")}
     clear_charge = {"rise": 0.0, "fall": 0.0}
     for key in ("clear0", "clear1"):
         for point in outcomes[key]:

@@ -1,11 +1,4 @@
-import math
-
-import hdl21 as h
-from hdl21.prefix import n
-
-LENGTH = 130 * n
-FINGER_NM = 1070     # the active row height; a wider device is split into equal parallel instances
-GRID_NM = 10
+from .builder import Cell
 
 # Widths in nm of the synchroniser stage, shared by arden_sync2_1 and arden_rstsync_1
 SIZES = {
@@ -20,44 +13,10 @@ SIZES = {
 }
 
 
-class Cell:
+class JambCell(Cell):
     def __init__(self, name, inputs, outputs, sizes=None):
-        self.module = h.Module(name=name)
+        super().__init__(name, inputs, outputs)
         self.sizes = dict(SIZES, **(sizes or {}))
-        self.nets = {}
-        for port in inputs:
-            self.nets[port] = self.module.add(h.Input(name=port))
-        for port in outputs:
-            self.nets[port] = self.module.add(h.Output(name=port))
-        for port in ("VDD", "VSS"):
-            self.nets[port] = self.module.add(h.Inout(name=port))
-
-    def net(self, name):
-        if name not in self.nets:
-            self.nets[name] = self.module.add(h.Signal(name=name))
-        return self.nets[name]
-
-    # DEVICES
-    def device(self, name, kind, width, drain, gate, source):
-        count = math.ceil(width / FINGER_NM)
-        each = round(width / count / GRID_NM) * GRID_NM
-        maker = h.Nmos if kind == "n" else h.Pmos
-        bulk = "VSS" if kind == "n" else "VDD"
-        for i in range(count):
-            label = name if count == 1 else f"{name}_{i + 1}"
-            instance = maker(w=each * n, l=LENGTH, family=h.MosFamily.CORE)(
-                d=self.net(drain), g=self.net(gate), s=self.net(source), b=self.net(bulk))
-            self.module.add(instance, name=label)
-
-    def inverter(self, name, a, y, wn, wp):
-        self.device(f"n{name}", "n", wn, y, a, "VSS")
-        self.device(f"p{name}", "p", wp, y, a, "VDD")
-
-    def nand2(self, name, a, b, y, wn, wp):
-        self.device(f"n{name}a", "n", wn, y, a, f"{y}x")
-        self.device(f"n{name}b", "n", wn, f"{y}x", b, "VSS")
-        self.device(f"p{name}a", "p", wp, y, a, "VDD")
-        self.device(f"p{name}b", "p", wp, y, b, "VDD")
 
     # JAMB LATCH
     def jamb(self, node, clock, set_gate, clear_gate, reset):
@@ -84,7 +43,7 @@ class Cell:
 
 
 # SYNCHRONISER
-def synchroniser(name, data_port, sizes=None, cell_class=Cell):
+def synchroniser(name, data_port, sizes=None, cell_class=JambCell):
     inputs = ["CLK", data_port, "RESET_B"] if data_port else ["CLK", "RESET_B"]
     cell = cell_class(name, inputs, ["Q"], sizes)
     size = cell.sizes
@@ -97,8 +56,8 @@ def synchroniser(name, data_port, sizes=None, cell_class=Cell):
     # FIRST MASTER INPUT
     if data_port:
         cell.nand2("db", data_port, "RESET_B", "db", size["input_n"], size["input_p"])
-        cell.inverter("d", "db", "d", size["input_n"], size["input_p"])
-        first, first_b = "d", "db"
+        cell.inverter("din", "db", "din", size["input_n"], size["input_p"])
+        first, first_b = "din", "db"
     else:
         first, first_b = "RESET_B", "rst"
 

@@ -118,3 +118,7 @@ def unateness(senses):
     if not kinds:
         raise LogicError("the pin never moves the output")
     return kinds.pop() if len(kinds) == 1 else "non_unate"
+
+
+def when_of(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in sorted(dict(state).items()))

@@ -81,3 +81,7 @@ def settled(time, value, target, tolerance, name):
     if abs(value[-1] - target) > tolerance:
         raise MeasureError(f"{name} ends at {value[-1]:.4g} V, not within {tolerance:.3g} V of {target:.4g} V "
                            f"at {time[-1]:.4g} s")
+
+
+def grid(rows, columns):
+    return [[None] * columns for _ in range(rows)]
