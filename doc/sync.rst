@@ -6,7 +6,7 @@ arden_sync2_1 and arden_rstsync_1
 ``arden_rstsync_1`` turns an asynchronous RESET_B into one that falls at once and rises on a CLK edge. Both
 are built from the same stage, two jamb latches in master-slave order, and differ only in what the first
 master writes. The schematics are ``cells/sync2.py`` and ``cells/rstsync.py``, and both call the stage
-builder in ``arden/jamb.py``. All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with L = 130 nm.
+builder in ``arden/schematic/jamb.py``. All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with L = 130 nm.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +47,8 @@ of RESET_B, clears the latch node.
 
 - Two inverters make the local clocks: cn from CLK and cp from cn. One pair serves both stages.
 - An inverter makes rst from RESET_B. rst drives the reset device of every latch.
-- In ``arden_sync2_1`` a NAND2 of D and RESET_B makes db, and an inverter makes d from it. While RESET_B is
-  low, d is 0 and db is 1, so a write during reset writes the reset value and the stacks stay two devices
+- In ``arden_sync2_1`` a NAND2 of D and RESET_B makes db, and an inverter makes din from it. While RESET_B is
+  low, din is 0 and db is 1, so a write during reset writes the reset value and the stacks stay two devices
   high (review row R18). In ``arden_rstsync_1`` the first master's stacks take RESET_B and rst instead.
 - The masters m1 and m2 write while CLK is low (cn high) and hold while CLK is high. The slaves s1 and s2
   write while CLK is high (cp high) and hold while CLK is low.
@@ -161,7 +161,7 @@ Sizing
    * - rst inverter
      - 1.00
      - 1.00
-   * - NAND2 and d inverter
+   * - NAND2 and din inverter
      - 0.64
      - 0.64
    * - latch inverters

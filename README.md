@@ -28,7 +28,11 @@ The project needs the machine's `signoff` command, KLayout, Magic, Netgen, ngspi
 
 | path | contents |
 |---|---|
-| `arden/` | rules, template, stick, route, draw, lef, the cell build driver, the characteriser, the Liberty and Verilog writers and the comparison report |
+| `arden/build.py`, `arden/cells.py` | the cell build driver, which writes each cell's schematic netlist, layout and LEF, and the loader of the cell files |
+| `arden/schematic/` | the schematic builders that the cell files call: devices with checked names, and the jamb-latch stage |
+| `arden/layout/` | the layout generator: rule table, row template, stick step, router, drawing steps (columns, diffusion, contacts, gates, pins), own metal checks and LEF |
+| `arden/spice/` | the ngspice runner, deck header, corners and waveform measurements that the characterisers and benches share |
+| `arden/timing/` | the characteriser (`python -m arden.timing characterise`), sequential arcs, the Liberty and Verilog writers and the comparison report |
 | `cells/` | one file per cell |
 | `lef/` | committed LEF views, rebuilt and compared by signoff |
 | `liberty/`, `verilog/` | committed Liberty (one library per corner) and Verilog models, rebuilt and compared by signoff |
