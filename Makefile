@@ -2,6 +2,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS := cells/inv.py cells/tap.py cells/dfrq.py
 SCHEMATIC_CELLS := cells/sync2.py cells/rstsync.py
+SCHEMATIC_NAMES := arden_sync2_1 arden_rstsync_1
 LOGIC_CELLS := arden_inv_1 arden_dfrq_1
 PHYSICAL_CELLS := arden_tap_1
 KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
@@ -9,7 +10,7 @@ TIME := python3 tools/stage.py
 ROWBLOCK := build/rowblock
 
 .PHONY: all venv cells extract characterise views update-views compare rowblock signoff pytest test pending taus \
-	taus-extracted tcq-slope sync-taus margin stick clean
+	taus-extracted tcq-slope sync-taus margin margin-check pin-current stick clean
 
 all: views signoff
 
@@ -124,8 +125,23 @@ sync-taus: cells
 	done
 
 # WRITE AND RESET MARGINS
-# About 26 and 24 CPU-minutes for the two synchronisers over the 45 conditions; part of make test
+# make test decides the 1.2 margin with one trial per operation and condition (about 3 CPU-minutes for both
+# cells); make margin bisects the least width for the report table (about 50 CPU-minutes)
 MARGIN := $(PY) benches/margin.py
+
+margin-check: cells
+	$(TIME) margin-check-sync2 -- $(MARGIN) build/schematic/arden_sync2_1.spice benches/margin/arden_sync2_1.toml \
+	  --decide --out build/margin_check --report build/margin_check/arden_sync2_1.txt
+	$(TIME) margin-check-rstsync -- $(MARGIN) build/schematic/arden_rstsync_1.spice benches/margin/arden_rstsync_1.toml \
+	  --decide --out build/margin_check --report build/margin_check/arden_rstsync_1.txt
+
+# INPUT PIN CURRENT
+# Every input pin of every cell at each input level, clock phase, reset state and stored value, on the
+# schematic netlists and on the extracted ones of the drawn cells
+pin-current: cells extract
+	$(TIME) pin-current -- $(PY) benches/pin_current.py --pairs \
+	  $(foreach cell,$(LOGIC_CELLS) $(SCHEMATIC_NAMES),build/schematic/$(cell).spice:$(cell)) \
+	  $(foreach cell,$(LOGIC_CELLS),build/extracted/$(cell).spice:$(cell))
 
 margin: cells
 	$(TIME) margin-sync2 -- $(MARGIN) build/schematic/arden_sync2_1.spice benches/margin/arden_sync2_1.toml \
@@ -140,7 +156,7 @@ pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: views pytest margin signoff pending
+test: views pytest margin-check pin-current signoff pending
 
 clean:
 	rm -rf build/gds build/lef build/schematic build/signoff build/extracted build/characterise build/liberty build/verilog \

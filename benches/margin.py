@@ -242,7 +242,9 @@ def read_operation(entry, cell, ports, outputs, subckts):
 
 
 # DECK
-def deck(netlist, cell, ports, operations, condition, window):
+def deck(netlist, cell, ports, operations, condition, plan):
+    """The ngspice deck of every operation at one condition; plan(number, operation) gives an operation's
+    trials, a bisection or a single decision."""
     vdd = condition.vdd
     on, off = START_NS + EDGE_NS, START_NS + EDGE_NS + WRITE_NS
     lines = [f"* {cell} write and reset margins at {condition}",
@@ -285,7 +287,7 @@ def deck(netlist, cell, ports, operations, condition, window):
             lines += [f"alter vforce_{index} dc = {int(node in operation.start)}",
                       f"alter vkeep_{index} dc = {int(node in operation.keep)}",
                       f"alter vlevel_{index} dc = {operation.start.get(node, 0) * vdd:g}"]
-        lines += search(number, operation, window)
+        lines += plan(number, operation)
         lines += [f"alter {device} w = {width:.6g}" for device, width in operation.devices]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -301,38 +303,59 @@ def operation_window(operation, window):
     return low, high
 
 
-def search(number, operation, window):
-    """Both window edges, then STEPS geometric bisection steps; each trial goes to trials.txt.
-    The bounds live in string variables, which outlive the plot of each transient."""
+def trial(number, operation, factor):
+    """One transient at factor times the drawn widths, its row appended to trials.txt."""
 
     # Width goes straight onto the kit's device: alterparam would re-parse the kit's subcircuit for every
     # device at each trial. The diffusion areas keep their drawn values, which only their leakage sees.
-    def trial(factor):
-        lines = []
-        for device, width in operation.devices:
-            lines += [f"let width = {factor} * {width:.6g}", f"alter {device} w = $&width"]
-        # A transient whose time step collapses before the stop time is run again with the next method; the
-        # count of such retries goes with the trial, and the log's time-step failures must match it
-        run = [f"tran {STEP_NS:g}n {STOP_NS:g}n 0 {MAX_STEP_NS:g}n", "let last = length(time) - 1",
-               "let stop = time[last]"]
-        lines += [f"option method={METHODS[0]}", "let retries = 0"] + run
-        for method in METHODS[1:]:
-            lines += [f"if stop < {STOP_NS * (1 - 1e-3) * 1e-9:.6g}", f"option method={method}",
-                      "let retries = retries + 1"] + run + ["end"]
-        lines += [f"meas tran startlow find v({operation.low}) at={START_NS:g}n",
-                  f"meas tran starthigh find v({operation.high}) at={START_NS:g}n",
-                  f"let endlow = v({operation.low})[last]", f"let endhigh = v({operation.high})[last]",
-                  f"echo TRIAL {number} {factor} $&startlow $&starthigh $&endlow $&endhigh $&stop $&retries"
-                  " >> trials.txt"]
-        return lines
+    lines = []
+    for device, width in operation.devices:
+        lines += [f"let width = {factor} * {width:.6g}", f"alter {device} w = $&width"]
 
+    # A transient whose time step collapses before the stop time is run again with the next method; the
+    # count of such retries goes with the trial, and the log's time-step failures must match it
+    run = [f"tran {STEP_NS:g}n {STOP_NS:g}n 0 {MAX_STEP_NS:g}n", "let last = length(time) - 1",
+           "let stop = time[last]"]
+    lines += [f"option method={METHODS[0]}", "let retries = 0"] + run
+    for method in METHODS[1:]:
+        lines += [f"if stop < {STOP_NS * (1 - 1e-3) * 1e-9:.6g}", f"option method={method}",
+                  "let retries = retries + 1"] + run + ["end"]
+    lines += [f"meas tran startlow find v({operation.low}) at={START_NS:g}n",
+              f"meas tran starthigh find v({operation.high}) at={START_NS:g}n",
+              f"let endlow = v({operation.low})[last]", f"let endhigh = v({operation.high})[last]",
+              f"echo TRIAL {number} {factor} $&startlow $&starthigh $&endlow $&endhigh $&stop $&retries"
+              " >> trials.txt"]
+    return lines
+
+
+def search(number, operation, window):
+    """Both window edges, then STEPS geometric bisection steps.
+    The bounds live in string variables, which outlive the plot of each transient."""
     low, high = operation_window(operation, window)
-    lines = trial(f"{high:.6g}") + trial(f"{low:.6g}")
+    lines = trial(number, operation, f"{high:.6g}") + trial(number, operation, f"{low:.6g}")
     lines += [f"set low = {low:.6g}", f"set high = {high:.6g}", f"repeat {STEPS}",
               "let middle = sqrt($low * $high)", "set middle = \"$&middle\""]
-    lines += trial("$middle")
+    lines += trial(number, operation, "$middle")
     lines += ["if endlow < endhigh", "set high = $middle", "else", "set low = $middle", "end", "end"]
     return lines
+
+
+def decision_factor(operation, limit):
+    """The width factor of the decision trial, 1 / limit, where every scaled device stays judgeable."""
+    if not limit > 0:
+        raise MarginError(f"limit {limit:g} is not above zero")
+    factor = 1 / limit
+    narrowest = min(width for _, width in operation.devices)
+    if factor * narrowest < LEAST_WIDTH:
+        raise MarginError(f"{operation.name}: a device of {narrowest * 1e6:g} um is narrower than "
+                          f"{LEAST_WIDTH * 1e6:g} um at 1/{limit:g} of its drawn width, so the margin cannot "
+                          "be judged")
+    return factor
+
+
+def decision(number, operation, limit):
+    """One trial at 1 / limit times the drawn widths."""
+    return trial(number, operation, f"{decision_factor(operation, limit):.9g}")
 
 
 # TRIALS
@@ -405,6 +428,15 @@ def least_factor(name, rows, vdd, window=WINDOW, steps=STEPS):
     return high
 
 
+def flips(name, rows, vdd, factor):
+    """Whether the latch flips in the one decision trial, replayed from the trials."""
+    if len(rows) != 1:
+        raise MeasureError(f"{name}: {len(rows)} trials, not 1")
+    if abs(rows[0][0] / factor - 1) > FACTOR_TOLERANCE:
+        raise MeasureError(f"{name}: the decision trial ran at factor {rows[0][0]:g}, not {factor:.6g}")
+    return outcome(name, rows[0], vdd)
+
+
 # CONDITIONS
 def conditions(processes=PROCESSES, voltages=VOLTAGES, temperatures=TEMPERATURES):
     return [Condition(process, vdd, temp) for process in processes for vdd in voltages for temp in temperatures]
@@ -421,12 +453,11 @@ def retries_accounted(log, rows):
     return retries
 
 
-def run_condition(netlist, cell, ports, operations, condition, folder, window):
-    log = run_ngspice(folder, deck(netlist, cell, ports, operations, condition, window), allowed=TIMESTEP)
+def run_condition(netlist, cell, ports, operations, condition, folder, plan, judge):
+    log = run_ngspice(folder, deck(netlist, cell, ports, operations, condition, plan), allowed=TIMESTEP)
     rows = read_trials(Path(folder) / "trials.txt", len(operations))
     retries_accounted(log, rows)
-    return [least_factor(operation.name, trials, condition.vdd, operation_window(operation, window))
-            for operation, trials in zip(operations, rows)]
+    return [judge(operation, trials, condition.vdd) for operation, trials in zip(operations, rows)]
 
 
 def worst(results):
@@ -440,7 +471,9 @@ def worst(results):
     return found
 
 
-def check(netlist, description, selected, out, window=WINDOW, workers=None):
+def simulate(netlist, description, selected, out, plan, judge, workers=None):
+    """(operation, condition, judged value) of every operation at every selected condition, with one
+    ngspice run for each condition."""
     subckts = read_netlist(netlist)
     cell, ports, operations = read_description(description, subckts)
     if not selected:
@@ -449,15 +482,58 @@ def check(netlist, description, selected, out, window=WINDOW, workers=None):
 
     def run(job):
         condition, folder = job
-        return run_condition(netlist, cell, ports, operations, condition, folder, window)
+        return run_condition(netlist, cell, ports, operations, condition, folder, plan, judge)
 
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        factors = list(pool.map(run, jobs))
+        judged = list(pool.map(run, jobs))
     results = []
     for index, operation in enumerate(operations):
-        for (condition, _), found in zip(jobs, factors):
-            results.append((operation.name, condition, 1 / found[index]))
+        for (condition, _), found in zip(jobs, judged):
+            results.append((operation.name, condition, found[index]))
     return results
+
+
+def check(netlist, description, selected, out, window=WINDOW, workers=None):
+    """Margin of every operation at every selected condition, by bisection."""
+    def plan(number, operation):
+        return search(number, operation, window)
+
+    def judge(operation, rows, vdd):
+        return 1 / least_factor(operation.name, rows, vdd, operation_window(operation, window))
+
+    return simulate(netlist, description, selected, out, plan, judge, workers)
+
+
+def decide(netlist, description, selected, out, limit=LIMIT, workers=None):
+    """Whether every operation flips its latch at 1 / limit times its drawn widths, at every selected
+    condition."""
+    def plan(number, operation):
+        return decision(number, operation, limit)
+
+    def judge(operation, rows, vdd):
+        return flips(operation.name, rows, vdd, decision_factor(operation, limit))
+
+    if not selected:
+        raise MarginError("no condition selected")
+    low_edge(netlist, description, selected[0], Path(out) / "low_edge", workers)
+    return simulate(netlist, description, selected, out, plan, judge, workers)
+
+
+def low_edge(netlist, description, condition, out, workers=None):
+    """Every operation must hold at the low edge of the search window at one condition. The bisection fails
+    a latch that flips there too, which is how a scale list that names devices the write does not depend
+    on shows up; one trial per operation keeps that check in the decision."""
+    def plan(number, operation):
+        return trial(number, operation, f"{operation_window(operation, WINDOW)[0]:.6g}")
+
+    def judge(operation, rows, vdd):
+        return flips(operation.name, rows, vdd, float(f"{operation_window(operation, WINDOW)[0]:.6g}"))
+
+    flipped = [name for name, _, flips_there in simulate(netlist, description, [condition], out, plan, judge,
+                                                          workers) if flips_there]
+    if flipped:
+        raise MarginError(f"{', '.join(flipped)} flip the latch at the low edge of the window at {condition}, "
+                          "so the scaled devices do not decide the write")
 
 
 # REPORT
@@ -472,6 +548,26 @@ def report(results, limit=LIMIT):
     return lines, below
 
 
+def decision_report(results, limit=LIMIT):
+    if not results:
+        raise MarginError("no margin was decided")
+    lines = []
+    for name in dict.fromkeys(name for name, _, _ in results):
+        decided = [(condition, flipped) for other, condition, flipped in results if other == name]
+        failing = [str(condition) for condition, flipped in decided if not flipped]
+        if failing:
+            lines.append(f"{name:<24} margin below {limit:g} at {len(failing)} of {len(decided)} conditions: "
+                         + ", ".join(failing))
+        else:
+            lines.append(f"{name:<24} margin at least {limit:g} at all {len(decided)} conditions")
+    below = [(name, condition) for name, condition, flipped in results if not flipped]
+    if below:
+        lines.append(f"{'overall':<24} margin below {limit:g} in {len(below)} of {len(results)} decisions")
+    else:
+        lines.append(f"{'overall':<24} margin at least {limit:g} in all {len(results)} decisions")
+    return lines, below
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="margin", description="static write and reset margins of a "
                                      "jamb-latch cell over process, supply and temperature")
@@ -480,30 +576,43 @@ def main(argv=None):
     parser.add_argument("--processes", nargs="+", choices=PROCESSES, default=list(PROCESSES))
     parser.add_argument("--voltages", nargs="+", type=float, default=list(VOLTAGES))
     parser.add_argument("--temperatures", nargs="+", type=float, default=list(TEMPERATURES))
-    parser.add_argument("--window", nargs=2, type=float, default=list(WINDOW), metavar=("LOW", "HIGH"),
-                        help="width factors that bound each search")
+    parser.add_argument("--window", nargs=2, type=float, metavar=("LOW", "HIGH"),
+                        help=f"width factors that bound each search (default {WINDOW[0]:g} {WINDOW[1]:g})")
+    parser.add_argument("--decide", action="store_true",
+                        help="instead of searching, run one trial at 1/LIMIT times the drawn widths, which "
+                        "must flip the latch")
     parser.add_argument("--limit", type=float, default=LIMIT)
     parser.add_argument("--workers", type=int)
     parser.add_argument("--out", type=Path, default=ROOT / "build/margin")
     parser.add_argument("--report", type=Path, help="also write the margins and any failure to this file")
     args = parser.parse_args(argv)
+    if args.decide and args.window is not None:
+        parser.error("--window bounds a search, and --decide runs none")
+    window = tuple(args.window or WINDOW)
 
+    selected = conditions(args.processes, args.voltages, args.temperatures)
     try:
-        if not 0 < args.window[0] < args.window[1]:
-            raise MarginError(f"window {args.window[0]:g} to {args.window[1]:g} is not rising from above zero")
-        results = check(args.netlist, args.description,
-                        conditions(args.processes, args.voltages, args.temperatures), args.out,
-                        tuple(args.window), args.workers)
+        if args.decide:
+            results = decide(args.netlist, args.description, selected, args.out, args.limit, args.workers)
+            lines, below = decision_report(results, args.limit)
+            failures = [f"margin: FAILED: {operation} at {condition}: margin below {args.limit:g}"
+                        for operation, condition in below]
+            runs = "decisions"
+        else:
+            if not 0 < window[0] < window[1]:
+                raise MarginError(f"window {window[0]:g} to {window[1]:g} is not rising from above zero")
+            results = check(args.netlist, args.description, selected, args.out, window, args.workers)
+            lines, below = report(results, args.limit)
+            failures = [f"margin: FAILED: {operation} at {condition}: margin {margin:.3f} below {args.limit:g}"
+                        for operation, condition, margin in below]
+            runs = "searches"
     except (MarginError, SpiceError, MeasureError) as err:
         failures = [f"margin: FAILED: {err}"]
         write_report(args.report, failures)
         print(failures[0], file=sys.stderr)
         return 1
-    lines, below = report(results, args.limit)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lines.append(f"{len(results)} searches, ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
-    failures = [f"margin: FAILED: {operation} at {condition}: margin {margin:.3f} below {args.limit:g}"
-                for operation, condition, margin in below]
+    lines.append(f"{len(results)} {runs}, ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
     write_report(args.report, lines + failures)
     print("\n".join(lines))
     for line in failures:

@@ -10,9 +10,9 @@ through in numbers. The cases and figures below are those of *Design review of
 the plan*, and the fixes are now part of the plan.
 
 So far we have built the row template, the generator, ``arden_inv_1``,
-``arden_tap_1`` and the routed row block. Of the tests that cover the cases
-below, only the CI stage timer and the row block's DRC (R4) exist yet. Each missing test is a row of the pending list,
-which CI prints at the end of every run.
+``arden_tap_1``, ``arden_dfrq_1``, the routed row block and the schematics of
+both synchronisers. Each case below whose test is not built yet is a row of
+the pending list, which CI prints at the end of every run.
 
 Findings
 ========
@@ -342,3 +342,54 @@ NAND2 model and on the kit's flip-flop, RESET_B falling 10 ps before a CLK
 rise with D high gave no glitch on Q, a per-latch reset with the write
 disabled holds the R1, R9 and R11 cases, and the shared clock inverters
 overlap at CLK fall for less time than a master write plus a slave write.
+
+Revised synchroniser stage
+==========================
+
+A review of the revised synchroniser (a jamb-latch first stage and the
+flip-flop's transmission-gate pair as its second stage) read the plan and ran
+short ngspice simulations of the probe netlists. Its first two findings are
+below, with what now covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+   * - R19
+     - SPICE and netgen ignore case, so the input inverter's output net
+       ``d`` of the synchroniser builder was the port D. With RESET_B low
+       and D pulled high through 5 kOhm, the ``arden_sync2_1`` schematic held
+       D at 0.32 V and drew 175 uA. In a probe of the revised circuit, the
+       second stage's devices ``nd`` and ``pd`` replaced the input inverter's
+       devices of the same names, so the first master's set stack saw the raw
+       D pin and fought the reset. The hold and release rows still passed,
+       and the logic test drives D from an ideal source.
+     - Breaks a requirement.
+     - The input inverter drives ``din``. The schematic builder refuses an
+       internal net whose name is a port's in another case, or another net's,
+       and an instance name used twice in any case.
+     - ``tests/test_schematic_builder.py`` (each refusal, and the old
+       netlist's clash). ``benches/pin_current.py``, run by ``make test`` on
+       the schematic netlist of every cell with inputs and on the extracted
+       netlist of every drawn one. The old netlist, kept as
+       ``tests/cases/sync2_input_on_pin.spice``, fails it
+       (``tests/test_pin_current.py``).
+   * - R21
+     - ``make test`` ran the margin check's full bisection, 28.8 and 22.8
+       CPU-minutes for the two cells, with no line in the CI budget. With it
+       CI came to about 123 core-minutes, which is over 60 minutes on a
+       2-core machine.
+     - Breaks a requirement.
+     - CI decides the 1.2 margin with one trial per operation and condition
+       at the drawn width over 1.2, which must flip the latch, and one trial
+       per operation at the low window edge at one condition, which must
+       hold. The bisection stays in ``make margin`` for the report table in
+       ``doc/sync.rst``. Budget line of 3 core-minutes.
+     - ``make margin-check`` in ``make test``, with its stage times printed.
+       Decision and bisection tests on the stand-in latches in
+       ``tests/test_margin.py``.

@@ -416,7 +416,16 @@ Write and reset margins
 finds by bisection the least width factor at which the latch still flips, at tt, ss, ff, sf and fs, 1.08, 1.2
 and 1.32 V and -40, 25 and 125 C, and fails below a margin of 1.2 or on any run that cannot be judged.
 ``benches/margin/arden_sync2_1.toml`` and ``benches/margin/arden_rstsync_1.toml`` describe the operations of
-each cell, and ``make margin`` runs them as part of ``make test``, so CI runs them on the schematics.
+each cell. ``make margin`` runs the bisection for the table below.
+
+CI needs only the decision, so ``make test`` runs ``make margin-check`` instead (``--decide``). Each operation
+gets one trial at every condition at its drawn width divided by 1.2, and the latch must flip there. Each
+operation also gets one trial at the low edge of the search window (0.25 times the drawn width) at tt,
+1.08 V, -40 C, where the latch must hold, so a description that scales devices the write does not depend on
+fails as it does in the bisection. Every failure that the bisection reports for a trial that cannot be
+judged (a short transient, a start state not reached, an undecided end, unaccounted time-step failures)
+fails the decision too. A pass assumes that the latch flips at every width above the one tried, as the
+bisection does.
 
 Each trial forces the latch and every latch upstream of it into a start state, lets go after 0.1 ns, holds the
 operation's pin levels for 2 ns and then returns the pins to hold for 0.7 ns; the latch has flipped when

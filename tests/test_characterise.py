@@ -86,6 +86,12 @@ def test_missing_netlist_and_subcircuit_fail(tmp_path):
         subckt_ports(path, "t_cell")
 
 
+def test_ports_on_a_continuation_line_are_read(tmp_path):
+    path = tmp_path / "t.spice"
+    path.write_text(".SUBCKT t_cell\n+ A Y VDD VSS\n+ w=1u\n.ENDS\n")
+    assert subckt_ports(path, "t_cell") == ["A", "Y", "VDD", "VSS"]
+
+
 def test_lef_without_size_fails(tmp_path):
     path = tmp_path / "t.lef"
     path.write_text("MACRO t_cell\n  CLASS CORE ;\nEND t_cell\n")

@@ -41,6 +41,14 @@ def rows_for(threshold, window=margin.WINDOW, steps=margin.STEPS, vdd=VDD):
     return rows
 
 
+def bisection(number, operation):
+    return margin.search(number, operation, margin.WINDOW)
+
+
+def one_decision(number, operation):
+    return margin.decision(number, operation, margin.LIMIT)
+
+
 def run(tmp_path, netlist, *options):
     return margin.main([str(netlist), str(DESCRIPTION), "--out", str(tmp_path / "run"), *options])
 
@@ -102,6 +110,43 @@ def test_trials_off_the_bisection_fail():
         margin.least_factor("write_1", rows_for(0.6)[:-1], VDD)
 
 
+# DECISION REPLAY
+DECIDED = 1 / margin.LIMIT
+
+
+def decision_row(flipped, factor=DECIDED, vdd=VDD):
+    end = (0.0, vdd) if flipped else (0.7 * vdd, 0.05 * vdd)
+    return [factor, vdd, 0.0, *end, margin.STOP_NS * 1e-9, 0]
+
+
+def test_decision_replay_is_the_outcome_at_the_limit():
+    assert margin.flips("write_1", [decision_row(True)], VDD, DECIDED)
+    assert not margin.flips("write_1", [decision_row(False)], VDD, DECIDED)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "0 trials, not 1"),
+    ([decision_row(True)] * 2, "2 trials, not 1"),
+    ([decision_row(True, factor=DECIDED * 1.01)], "decision trial ran at factor"),
+    ([decision_row(True)[:5] + [1.2e-9, 0]], "stops at"),
+    ([[DECIDED, 0.05, VDD, 0.0, VDD, margin.STOP_NS * 1e-9, 0]], "does not start from its state"),
+    ([[DECIDED, VDD, 0.0, 0.3 * VDD, 0.5 * VDD, margin.STOP_NS * 1e-9, 0]], "undecided"),
+])
+def test_decision_that_cannot_be_judged_fails(rows, message):
+    with pytest.raises(MeasureError, match=message):
+        margin.flips("write_1", rows, VDD, DECIDED)
+
+
+def test_decision_report_claims_no_margin_figure():
+    results = [("write_1", SF, True), ("write_1", TT, True), ("reset", SF, False), ("reset", TT, True)]
+    lines, below = margin.decision_report(results)
+    assert lines[0].split() == ["write_1", "margin", "at", "least", "1.2", "at", "all", "2", "conditions"]
+    assert lines[1].startswith("reset") and "margin below 1.2 at 1 of 2 conditions: sf 1.08 V -40 C" in lines[1]
+    assert lines[2].startswith("overall") and "below 1.2 in 1 of 4" in lines[2]
+    assert below == [("reset", SF)]
+    assert not re.search(r"\d\.\d{3}", "\n".join(lines))
+
+
 # NGSPICE OUTPUT
 def write_trials(path, rows):
     path.write_text("".join(f"TRIAL 0 {' '.join(f'{value:.6g}' for value in row)}\n" for row in rows))
@@ -136,6 +181,53 @@ def test_garbled_output_fails(tmp_path, line, message):
         margin.read_trials(path, 1)
 
 
+def stand_in_ngspice(monkeypatch, output=None, log=""):
+    """ngspice replaced by a writer of the given trials.txt, or of none. The low-edge run of a decision reads
+    a latch that holds at every factor the deck names."""
+    def run_ngspice(folder, deck, allowed=None):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "deck.sp").write_text(deck)
+        if "low_edge" in Path(folder).parts:
+            factors = [float(factor) for factor in re.findall(r"^echo TRIAL \d+ (\S+) ", deck, re.M)]
+            (Path(folder) / "trials.txt").write_text(decision_lines(*[decision_row(False, f) for f in factors]))
+            return ""
+        if output is not None:
+            (Path(folder) / "trials.txt").write_text(output)
+        return log
+
+    monkeypatch.setattr(margin, "run_ngspice", run_ngspice)
+
+
+def decision_lines(*rows):
+    return "".join(f"TRIAL {number} {' '.join(f'{value:.9g}' for value in row)}\n" for number, row in enumerate(rows))
+
+
+GOOD = decision_lines(*[decision_row(True)] * 3)
+
+
+@pytest.mark.parametrize("output, log, message", [
+    (GOOD, "", None),
+    (None, "", "no simulation output"),
+    (GOOD + "Error: no such vector endlow\n", "", "garbled"),
+    (GOOD.replace("TRIAL 2 ", "TRIAL 2 nonsense "), "", "garbled"),
+    (decision_lines(*[decision_row(True)] * 2), "", "reset: 0 trials, not 1"),
+    (GOOD + decision_lines(decision_row(True)), "", "write_1: 2 trials, not 1"),
+    (GOOD, "Timestep too small; time = 5e-10\n", "time-step failures"),
+    (decision_lines(decision_row(True), decision_row(False), decision_row(True)), "", "write_0 at sf.*below 1.2"),
+])
+def test_decision_mode_fails_on_output_it_cannot_judge(tmp_path, capsys, monkeypatch, output, log, message):
+    stand_in_ngspice(monkeypatch, output, log)
+    report = tmp_path / "report.txt"
+    code = run(tmp_path, LATCH, *COLD_SLOW, "--decide", "--report", str(report))
+    captured = capsys.readouterr()
+    if message is None:
+        assert code == 0 and "overall                  margin at least 1.2 in all 3 decisions" in captured.out
+    else:
+        assert code == 1
+        assert re.search(f"FAILED: .*{message}", captured.err)
+        assert re.search(f"FAILED: .*{message}", report.read_text())
+
+
 # RETRIES WITH ANOTHER INTEGRATION METHOD
 TIMESTEP_LINE = 'doAnalyses: TRAN:  Timestep too small; time = 5.15497e-10, timestep = 2.5e-22: trouble with node "m1"'
 
@@ -168,11 +260,24 @@ def test_transient_short_after_every_method_fails():
 def test_deck_retries_each_trial_with_the_second_method(tmp_path):
     subckts = margin.read_netlist(LATCH)
     cell, ports, operations = margin.read_description(DESCRIPTION, subckts)
-    text = margin.deck(LATCH, cell, ports, operations, SF, margin.WINDOW)
+    text = margin.deck(LATCH, cell, ports, operations, SF, bisection)
     trials = len(operations) * 3     # both window edges and the one trial inside the bisection loop
     assert text.count("\noption method=gear\n") == trials
     assert text.count("\noption method=trap\n") == trials
     assert text.count("let retries = retries + 1") == trials
+
+
+def test_decision_deck_runs_one_trial_per_operation_at_the_limit():
+    subckts = margin.read_netlist(LATCH)
+    cell, ports, operations = margin.read_description(DESCRIPTION, subckts)
+    text = margin.deck(LATCH, cell, ports, operations, SF, one_decision)
+    assert text.count("\noption method=gear\n") == len(operations)
+    assert text.count("\noption method=trap\n") == len(operations)
+    assert "repeat" not in text
+    for number, operation in enumerate(operations):
+        assert f"echo TRIAL {number} 0.833333333 " in text
+        for device, width in operation.devices:
+            assert f"let width = 0.833333333 * {width:.6g}\nalter {device} w = $&width" in text
 
 
 # WORST MARGIN
@@ -263,6 +368,29 @@ def test_window_below_the_least_width_is_raised():
         margin.operation_window(reset, (0.05, 0.1))
 
 
+def with_reset_width(tmp_path, width_nm):
+    path = tmp_path / f"jamb_latch_reset_{width_nm}.spice"
+    path.write_text(re.sub(r"(^xmr\n(?:\+.*\n){2}\+ w=)'1000n'", rf"\g<1>'{width_nm}n'", LATCH.read_text(),
+                           flags=re.M))
+    assert path.read_text() != LATCH.read_text()
+    return path
+
+
+def test_decision_below_the_least_width_fails(tmp_path, capsys):
+    _, _, operations = margin.read_description(DESCRIPTION, margin.read_netlist(LATCH))
+    assert margin.decision_factor(operations[2], margin.LIMIT) == pytest.approx(1 / margin.LIMIT)
+    with pytest.raises(MarginError, match="reset: a device of 1 um is narrower than 0.15 um at 1/8"):
+        margin.decision_factor(operations[2], 8.0)
+    assert run(tmp_path, with_reset_width(tmp_path, 170), *COLD_SLOW, "--decide") == 1
+    assert "reset: a device of 0.17 um is narrower than 0.15 um at 1/1.2" in capsys.readouterr().err
+
+
+def test_window_has_no_use_in_decision_mode(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        run(tmp_path, LATCH, *COLD_SLOW, "--decide", "--window", "0.5", "2")
+    assert "--decide runs none" in capsys.readouterr().err
+
+
 # NGSPICE RUNS
 def test_stand_in_passes(tmp_path, capsys):
     assert run(tmp_path, LATCH, *TWO, "--report", str(tmp_path / "report.txt")) == 0
@@ -302,16 +430,55 @@ def with_write_width(tmp_path, width_nm):
     return path
 
 
-def test_drawn_width_just_either_side_of_the_limit(tmp_path):
+def either_side_of_the_limit(tmp_path):
+    """write_1 alone, and stand-ins whose write_1 margin is 1 % above and 1 % below the limit."""
     only = description(tmp_path, "[[operation]]".join(original().split("[[operation]]")[:2]))
     results = margin.check(LATCH, only, [SF], tmp_path / "once")
     least_nm = 1500 / results[0][2]
-    for share, passes in ((1.01, True), (0.99, False)):
-        netlist = with_write_width(tmp_path, margin.LIMIT * least_nm * share)
+    netlists = [(share, with_write_width(tmp_path, margin.LIMIT * least_nm * share)) for share in (1.01, 0.99)]
+    return only, netlists
+
+
+def test_drawn_width_just_either_side_of_the_limit(tmp_path):
+    only, netlists = either_side_of_the_limit(tmp_path)
+    for share, netlist in netlists:
         found = margin.check(netlist, only, [SF], tmp_path / f"run{share}")
         _, below = margin.report(found)
         assert found[0][2] == pytest.approx(margin.LIMIT * share, rel=5e-3)
-        assert (not below) == passes
+        assert (not below) == (share > 1)
+
+
+def test_decision_at_drawn_width_just_either_side_of_the_limit(tmp_path):
+    only, netlists = either_side_of_the_limit(tmp_path)
+    for share, netlist in netlists:
+        found = margin.decide(netlist, only, [SF], tmp_path / f"decide{share}")
+        assert found == [("write_1", SF, share > 1)]
+
+
+def test_decision_agrees_with_the_bisection_on_the_stand_ins(tmp_path):
+    for netlist, failing in ((LATCH, []), (WEAK, ["write_0"])):
+        searched = margin.check(netlist, DESCRIPTION, [SF], tmp_path / f"search_{netlist.stem}")
+        decided = margin.decide(netlist, DESCRIPTION, [SF], tmp_path / f"decide_{netlist.stem}")
+        assert [name for name, _, found in searched if found < margin.LIMIT] == failing
+        assert [name for name, _, flipped in decided if not flipped] == failing
+
+
+def test_scale_list_of_devices_the_write_does_not_need_fails_in_decision_mode(tmp_path):
+    # write_1 scales the write_0 stack, so it flips at every width, the low window edge included
+    description = tmp_path / "wrong_scale.toml"
+    description.write_text(DESCRIPTION.read_text().replace('scale = ["xmw1", "xmd1"]', 'scale = ["xmw2", "xmd2"]'))
+    with pytest.raises(MarginError, match="write_1 flip the latch at the low edge of the window at sf 1.08 V -40 C"):
+        margin.decide(LATCH, description, [SF], tmp_path / "run")
+
+
+def test_weak_write_stack_fails_in_decision_mode(tmp_path, capsys):
+    assert run(tmp_path, WEAK, *COLD_SLOW, "--decide", "--report", str(tmp_path / "report.txt")) == 1
+    captured = capsys.readouterr()
+    assert re.search(r"^write_0\s+margin below 1\.2 at 1 of 1 conditions: sf 1\.08 V -40 C$", captured.out, re.M)
+    assert re.search(r"^write_1\s+margin at least 1\.2 at all 1 conditions$", captured.out, re.M)
+    assert "3 decisions, ngspice cpu" in captured.out
+    assert captured.err == "margin: FAILED: write_0 at sf 1.08 V -40 C: margin below 1.2\n"
+    assert (tmp_path / "report.txt").read_text() == captured.out + captured.err
 
 
 # KEPT UPSTREAM NODES
@@ -345,7 +512,7 @@ def test_kept_master_lets_the_reset_synchroniser_slave_write_a_0(tmp_path, capsy
 def test_kept_nodes_are_forced_until_the_pins_return_to_hold():
     subckts = margin.read_netlist(RSTSYNC)
     cell, ports, operations = margin.read_description(RSTSYNC_DESCRIPTION, subckts)
-    text = margin.deck(RSTSYNC, cell, ports, operations, TT, margin.WINDOW)
+    text = margin.deck(RSTSYNC, cell, ports, operations, TT, bisection)
     off = margin.START_NS + margin.EDGE_NS + margin.WRITE_NS
     assert f"vkeepfade keepfade 0 pwl(0 1 {off:g}n 1 {off + margin.EDGE_NS:g}n 0)" in text
     kept = [operation for operation in operations if operation.keep]

@@ -47,10 +47,12 @@ def subckt_ports(netlist, name):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SpiceError(f"no extracted netlist {netlist}; run signoff extract first")
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", netlist.read_text(), re.M | re.I)
+    # the schematic netlister puts the ports on a continuation line
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
     if not match:
         raise SpiceError(f"{netlist} holds no subcircuit {name}")
-    return match.group(1).split()
+    return [port for port in match.group(1).split() if "=" not in port]
 
 
 # NGSPICE
