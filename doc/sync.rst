@@ -83,14 +83,14 @@ parallel instances of 1.00 um.
    ndbb, NMOS, 0.64, RESET_B, dbx, VSS
    pdba, PMOS, 0.64, D, db, VDD
    pdbb, PMOS, 0.64, RESET_B, db, VDD
-   nd, NMOS, 0.64, db, d, VSS
-   pd, PMOS, 0.64, db, d, VDD
+   ndin, NMOS, 0.64, db, din, VSS
+   pdin, PMOS, 0.64, db, din, VDD
    nm1, NMOS, 1.07, m1b, m1, VSS
    pm1, PMOS, 1.07, m1b, m1, VDD
    nm1b, NMOS, 1.07, m1, m1b, VSS
    pm1b, PMOS, 1.07, m1, m1b, VDD
    nm1bc, NMOS, 2 x 1.00, cn, m1b, m1bw
-   nm1bw, NMOS, 2 x 1.00, d, m1bw, VSS
+   nm1bw, NMOS, 2 x 1.00, din, m1bw, VSS
    nm1c, NMOS, 2 x 1.00, cn, m1, m1w
    nm1w, NMOS, 2 x 1.00, db, m1w, VSS
    nm1r, NMOS, 1.00, rst, m1, VSS
@@ -136,8 +136,8 @@ parallel instances of 1.00 um.
    nq, NMOS, 0.15, s2b, Q, VSS
    pq, PMOS, 0.20, s2b, Q, VDD
 
-``arden_rstsync_1`` has 76 devices (50.6 um of NMOS and 15.0 um of PMOS). It has no NAND2 and no d
-inverter (ndba, ndbb, pdba, pdbb, nd and pd), and two devices of its first master take other gates. All
+``arden_rstsync_1`` has 76 devices (50.6 um of NMOS and 15.0 um of PMOS). It has no NAND2 and no din
+inverter (ndba, ndbb, pdba, pdbb, ndin and pdin), and two devices of its first master take other gates. All
 other devices are those of ``arden_sync2_1``.
 
 .. csv-table::
