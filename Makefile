@@ -113,13 +113,14 @@ tcq-slope: extract
 	done
 
 # SYNCHRONISER LOOP TAUS
+# The first stage's jamb latches (m1, s1) and the second stage's transmission-gate latches (tm1, ts1)
 sync-taus: cells
 	for corner in typ_1p20V_25C slow_1p08V_125C; do \
 	  for cell in arden_sync2_1 arden_rstsync_1; do \
 	    data=""; [ $$cell = arden_sync2_1 ] && data="D=0"; \
-	    for loop in m1:1 s1:0 m2:1 s2:0; do node=$${loop%:*}; clock=$${loop#*:}; \
-	      $(TAU) build/schematic/$$cell.spice $$cell xdut.$$node xdut.$${node}b --pins CLK=$$clock $$data RESET_B=1 \
-	        --outputs Q --corner $$corner || exit 1; \
+	    for loop in m1:m1b:1 s1:s1b:0 tm1:tm2:1 ts1:ts2:0; do set -- $$(echo $$loop | tr : ' '); \
+	      $(TAU) build/schematic/$$cell.spice $$cell xdut.$$1 xdut.$$2 --pins CLK=$$3 $$data RESET_B=1 \
+	        --outputs Q --corner $$corner --out build/latch_tau/$$cell || exit 1; \
 	    done; \
 	  done; \
 	done

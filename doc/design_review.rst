@@ -348,8 +348,8 @@ Revised synchroniser stage
 
 A review of the revised synchroniser (a jamb-latch first stage and the
 flip-flop's transmission-gate pair as its second stage) read the plan and ran
-short ngspice simulations of the probe netlists. Its first two findings are
-below, with what now covers them.
+short ngspice simulations of the probe netlists. Its findings are below, with
+what now covers them.
 
 .. list-table::
    :header-rows: 1
@@ -393,3 +393,39 @@ below, with what now covers them.
      - ``make margin-check`` in ``make test``, with its stage times printed.
        Decision and bisection tests on the stand-in latches in
        ``tests/test_margin.py``.
+   * - R20
+     - With the second stage's transmission gate on one buffer of the first
+       slave and the other buffer unloaded, the first slave read 67.3 ps at
+       the slow corner on the schematic, and 82.8 to 84.1 ps with the 23 to
+       25 % that extraction added to the flip-flop, past the 84 ps rows.
+     - Costs margin, and may break the tau rows.
+     - The second stage's data comes from a 0.42/0.64 um inverter on md2b,
+       and md2 drives an identical inverter, so both nodes of the first
+       slave carry the same load. With the 0.30 um buffers that the
+       generator can draw and the doubled data devices, the first slave
+       reads 64.5 ps at slow on the schematic.
+     - The tau table in ``doc/sync.rst`` from ``make sync-taus``. The
+       figures after extraction and the 78 ps budget on the extracted
+       first-stage loops wait on the layouts and are listed in the pending
+       list.
+   * - R22
+     - The locked ``rstsync_tau`` row read as the larger loop time constant
+       of the whole cell, while ``sync_tau`` names the first stage. The
+       second stage's loops read 89.6 and 131.7 ps at slow, so a bench that
+       measured every loop would fail a row that the failure fraction does
+       not depend on.
+     - Breaks a requirement as worded.
+     - The locked row now names the first stage's two loops, as
+       ``sync_tau`` does, and the second stage's loops are reported beside
+       them.
+     - The locked limits, taken again by CI's lock check. The tau table in
+       ``doc/sync.rst`` reports all four loops. The reset synchroniser's
+       meta bench is not written yet and is listed in the pending list.
+   * - R23
+     - 53 sites of 0.48 by 3.36 um are 85.48 um2, over the 85 um2 goal. The
+       widest cell that meets the goal is 52 sites.
+     - Cosmetic.
+     - The target is 52 sites.
+     - signoff's goals check on the drawn cells. The synchronisers are not
+       drawn yet, and their stick count is 72 and 67 sites before routing,
+       so both goals stay in the pending list.

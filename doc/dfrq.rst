@@ -4,8 +4,10 @@ arden_dfrq_1
 
 ``arden_dfrq_1`` is the library's D flip-flop with an asynchronous active-low reset. Q takes D at the
 rising edge of CLK, and RESET_B low clears Q at once in either clock phase. It is a transmission-gate
-master-slave design of 26 devices, all ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with L = 130 nm, and its
-schematic is ``cells/dfrq.py``.
+master-slave design of 26 devices, all ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with L = 130 nm. Its
+schematic is ``cells/dfrq.py``, which builds the master, the slave and the output inverter with
+``flip_flop_stage`` in ``arden/schematic/flipflop.py``, the function that also builds the synchronisers'
+second stage.
 
 .. list-table::
    :header-rows: 1

@@ -4,9 +4,9 @@ arden_sync2_1 and arden_rstsync_1
 
 ``arden_sync2_1`` brings an asynchronous bit into the CLK domain through two flip-flop stages, and
 ``arden_rstsync_1`` turns an asynchronous RESET_B into one that falls at once and rises on a CLK edge. Both
-are built from the same stage, two jamb latches in master-slave order, and differ only in what the first
-master writes. The schematics are ``cells/sync2.py`` and ``cells/rstsync.py``, and both call the stage
-builder in ``arden/schematic/jamb.py``. All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with L = 130 nm.
+have a first stage of two jamb latches in master-slave order and a second stage that is the flip-flop's
+transmission-gate pair, and they differ only in what the first master writes. The schematics are
+``cells/sync2.py`` and ``cells/rstsync.py``, and both call the builder in ``arden/schematic/jamb.py``. All devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with L = 130 nm.
 
 .. list-table::
    :header-rows: 1
@@ -39,46 +39,69 @@ builder in ``arden/schematic/jamb.py``. All devices are ``sg13_lv_nmos`` and ``s
 Circuit
 =======
 
+Each cell has two stages on one pair of clock inverters. The first stage is a master and a slave jamb
+latch, which set the cell's resolution time. The second stage is the transmission-gate master and slave of
+``arden_dfrq_1`` with its reset scheme, sizes and output inverter, and only samples the first. Both cells
+are built by ``arden/schematic/jamb.py``, and the second stage comes from ``flip_flop_stage`` in
+``arden/schematic/flipflop.py``, the same function that builds ``arden_dfrq_1``, so no device list is written
+twice. Its net and device names take the prefix ``t`` (tm1, tnd), and ``arden_dfrq_1`` calls it with no
+prefix, so the flip-flop's netlist is unchanged.
+
 A jamb latch is a pair of cross-coupled inverters with no clocked device in its loop. Two NMOS stacks,
 each a clock device over a data device, write it: one pulls the latch node down to write a 0 and the
 other pulls the inverse node down to write a 1. The clock device sits next to the latch node, so a latch
 that holds sees one drain per node and none of the stack's middle nets. A third NMOS, gated by the inverse
 of RESET_B, clears the latch node.
 
-- Two inverters make the local clocks: cn from CLK and cp from cn. One pair serves both stages.
-- An inverter makes rst from RESET_B. rst drives the reset device of every latch.
+- Two inverters make the local clocks: cn from CLK and cp from cn. Each is a single 1.07 um finger, and one
+  pair serves both stages.
+- An inverter makes rst from RESET_B. rst drives the reset devices of the two jamb latches. The second
+  stage takes RESET_B itself, as in the flip-flop.
 - In ``arden_sync2_1`` a NAND2 of D and RESET_B makes db, and an inverter makes din from it. While RESET_B is
   low, din is 0 and db is 1, so a write during reset writes the reset value and the stacks stay two devices
   high (review row R18). In ``arden_rstsync_1`` the first master's stacks take RESET_B and rst instead.
-- The masters m1 and m2 write while CLK is low (cn high) and hold while CLK is high. The slaves s1 and s2
-  write while CLK is high (cp high) and hold while CLK is low.
-- Each latch drives the next one's stacks through two small inverters (sd1 and sd1b from m1, md2 and md2b
-  from s1, sd2 and sd2b from m2), so the next latch's write devices do not load its loop (review row R16).
-  The copy named without the b carries the latch node's value.
-- Q is a small inverter on s2b. Its input sits at the balance point while s2 resolves, where its gain is
-  high, so it is kept at the size of the buffer inverters.
+- The master m1 writes while CLK is low (cn high) and resolves while CLK is high. The slave s1 writes while
+  CLK is high (cp high) and resolves while CLK is low.
+- m1 drives the slave's stacks through two 0.30 um inverters (sd1 and sd1b), so the slave's write devices do
+  not load the master's loop (review row R16). s1 drives two more (md2 and md2b) in the same way.
+- A 0.42/0.64 um inverter on md2b makes td, the second stage's data, and an identical inverter on md2 drives
+  the unused net tdx, so both nodes of the first slave carry the same load (review row R20).
+- The second stage's master is open while CLK is low and samples s1 at the end of the low phase. Its slave
+  passes the value on at the CLK rise, and tq drives Q. Q follows D at the second CLK rise.
 
-Each node of a latch carries the same load: its own inverter, the other inverter's gate, one write stack
-and one buffer inverter. Only the latch node adds the reset device, and s2b has the output inverter in
-place of a buffer. Every device keeps its drain toward the node it switches. Devices wider than the
-1.07 um of the active rows are repeated instances of equal width, named with a suffix (ncn_1, ncn_2), and
-no instance carries a multiplier.
+Each node of a jamb latch carries its own inverter, the other inverter's gate, one clock device's drain and
+one buffer inverter's gate. Only the latch node adds the reset device. Every device keeps its drain toward
+the node it switches, and a transmission gate's drain faces the latch node it drives. Devices wider than the
+1.07 um of the active rows are repeated instances of equal width, named with a suffix (nm1w_1, nm1w_2),
+and no instance carries a multiplier.
+
+SPICE and netgen ignore case, so a net named d in a cell with a port D is the port. The input inverter's
+output was once named d, and in the first schematic it drove the D pin itself (review row R19). The
+schematic builder in ``arden/schematic/builder.py`` now refuses an internal net whose name is a port's in
+another case, or another net's, and an instance name that is used twice.
+
+The clock inverters' outputs overlap at CLK fall, when cn rises before cp falls and the master and the slave
+are briefly both open. With single-finger clock inverters the overlap at half swing read 41 ps at tt, 1.2 V,
+25 C, 27 ps at ff, 1.32 V, -40 C, 65 ps at ss, 1.08 V, 125 C, 55 ps at sf, 1.08 V, -40 C and 33 ps at fs,
+1.32 V, 125 C, against 30, 20, 48, 41 and 24 ps with two 1.00 um fingers, in ngspice runs of the
+schematic with CLK at 250 MHz. A value must flip m1, pass the buffer and flip s1 to race through, which
+takes several times the longest overlap, so we kept the single finger, which drives half the gate width.
 
 Devices
 -------
 
-``arden_sync2_1`` has 82 devices (52.5 um of NMOS and 16.9 um of PMOS). A width written as 2 x 1.00 is two
-parallel instances of 1.00 um.
+``arden_sync2_1`` has 68 devices (32.5 um of NMOS and 17.5 um of PMOS). A width written as 2 x 1.07 is two
+parallel instances of 1.07 um.
 
 .. csv-table::
    :header: device, type, W (um), gate, drain, source
 
-   ncn, NMOS, 2 x 1.00, CLK, cn, VSS
-   pcn, PMOS, 2 x 1.00, CLK, cn, VDD
-   ncp, NMOS, 2 x 1.00, cn, cp, VSS
-   pcp, PMOS, 2 x 1.00, cn, cp, VDD
-   nrst, NMOS, 1.00, RESET_B, rst, VSS
-   prst, PMOS, 1.00, RESET_B, rst, VDD
+   ncn, NMOS, 1.07, CLK, cn, VSS
+   pcn, PMOS, 1.07, CLK, cn, VDD
+   ncp, NMOS, 1.07, cn, cp, VSS
+   pcp, PMOS, 1.07, cn, cp, VDD
+   nrst, NMOS, 0.64, RESET_B, rst, VSS
+   prst, PMOS, 0.64, RESET_B, rst, VDD
    ndba, NMOS, 0.64, D, db, dbx
    ndbb, NMOS, 0.64, RESET_B, dbx, VSS
    pdba, PMOS, 0.64, D, db, VDD
@@ -86,65 +109,67 @@ parallel instances of 1.00 um.
    ndin, NMOS, 0.64, db, din, VSS
    pdin, PMOS, 0.64, db, din, VDD
    nm1, NMOS, 1.07, m1b, m1, VSS
-   pm1, PMOS, 1.07, m1b, m1, VDD
+   pm1, PMOS, 0.90, m1b, m1, VDD
    nm1b, NMOS, 1.07, m1, m1b, VSS
-   pm1b, PMOS, 1.07, m1, m1b, VDD
-   nm1bc, NMOS, 2 x 1.00, cn, m1b, m1bw
-   nm1bw, NMOS, 2 x 1.00, din, m1bw, VSS
-   nm1c, NMOS, 2 x 1.00, cn, m1, m1w
-   nm1w, NMOS, 2 x 1.00, db, m1w, VSS
-   nm1r, NMOS, 1.00, rst, m1, VSS
-   nsd1, NMOS, 0.15, m1b, sd1, VSS
-   psd1, PMOS, 0.20, m1b, sd1, VDD
-   nsd1b, NMOS, 0.15, m1, sd1b, VSS
-   psd1b, PMOS, 0.20, m1, sd1b, VDD
+   pm1b, PMOS, 0.90, m1, m1b, VDD
+   nm1bc, NMOS, 1.07, cn, m1b, m1bw
+   nm1bw, NMOS, 2 x 1.07, din, m1bw, VSS
+   nm1c, NMOS, 1.07, cn, m1, m1w
+   nm1w, NMOS, 2 x 1.07, db, m1w, VSS
+   nm1r, NMOS, 0.80, rst, m1, VSS
+   nsd1, NMOS, 0.30, m1b, sd1, VSS
+   psd1, PMOS, 0.30, m1b, sd1, VDD
+   nsd1b, NMOS, 0.30, m1, sd1b, VSS
+   psd1b, PMOS, 0.30, m1, sd1b, VDD
    ns1, NMOS, 1.07, s1b, s1, VSS
-   ps1, PMOS, 1.07, s1b, s1, VDD
+   ps1, PMOS, 0.90, s1b, s1, VDD
    ns1b, NMOS, 1.07, s1, s1b, VSS
-   ps1b, PMOS, 1.07, s1, s1b, VDD
-   ns1bc, NMOS, 2 x 1.00, cp, s1b, s1bw
-   ns1bw, NMOS, 2 x 1.00, sd1, s1bw, VSS
-   ns1c, NMOS, 2 x 1.00, cp, s1, s1w
-   ns1w, NMOS, 2 x 1.00, sd1b, s1w, VSS
-   ns1r, NMOS, 1.00, rst, s1, VSS
-   nmd2, NMOS, 0.15, s1b, md2, VSS
-   pmd2, PMOS, 0.20, s1b, md2, VDD
-   nmd2b, NMOS, 0.15, s1, md2b, VSS
-   pmd2b, PMOS, 0.20, s1, md2b, VDD
-   nm2, NMOS, 1.07, m2b, m2, VSS
-   pm2, PMOS, 1.07, m2b, m2, VDD
-   nm2b, NMOS, 1.07, m2, m2b, VSS
-   pm2b, PMOS, 1.07, m2, m2b, VDD
-   nm2bc, NMOS, 2 x 1.00, cn, m2b, m2bw
-   nm2bw, NMOS, 2 x 1.00, md2, m2bw, VSS
-   nm2c, NMOS, 2 x 1.00, cn, m2, m2w
-   nm2w, NMOS, 2 x 1.00, md2b, m2w, VSS
-   nm2r, NMOS, 1.00, rst, m2, VSS
-   nsd2, NMOS, 0.15, m2b, sd2, VSS
-   psd2, PMOS, 0.20, m2b, sd2, VDD
-   nsd2b, NMOS, 0.15, m2, sd2b, VSS
-   psd2b, PMOS, 0.20, m2, sd2b, VDD
-   ns2, NMOS, 1.07, s2b, s2, VSS
-   ps2, PMOS, 1.07, s2b, s2, VDD
-   ns2b, NMOS, 1.07, s2, s2b, VSS
-   ps2b, PMOS, 1.07, s2, s2b, VDD
-   ns2bc, NMOS, 2 x 1.00, cp, s2b, s2bw
-   ns2bw, NMOS, 2 x 1.00, sd2, s2bw, VSS
-   ns2c, NMOS, 2 x 1.00, cp, s2, s2w
-   ns2w, NMOS, 2 x 1.00, sd2b, s2w, VSS
-   ns2r, NMOS, 1.00, rst, s2, VSS
-   nq, NMOS, 0.15, s2b, Q, VSS
-   pq, PMOS, 0.20, s2b, Q, VDD
+   ps1b, PMOS, 0.90, s1, s1b, VDD
+   ns1bc, NMOS, 1.07, cp, s1b, s1bw
+   ns1bw, NMOS, 2 x 1.07, sd1, s1bw, VSS
+   ns1c, NMOS, 1.07, cp, s1, s1w
+   ns1w, NMOS, 2 x 1.07, sd1b, s1w, VSS
+   ns1r, NMOS, 0.80, rst, s1, VSS
+   nmd2, NMOS, 0.30, s1b, md2, VSS
+   pmd2, PMOS, 0.30, s1b, md2, VDD
+   nmd2b, NMOS, 0.30, s1, md2b, VSS
+   pmd2b, PMOS, 0.30, s1, md2b, VDD
+   ntd, NMOS, 0.42, md2b, td, VSS
+   ptd, PMOS, 0.64, md2b, td, VDD
+   ntdx, NMOS, 0.42, md2, tdx, VSS
+   ptdx, PMOS, 0.64, md2, tdx, VDD
+   tnd, NMOS, 0.42, cn, tm1, td
+   tpd, PMOS, 0.42, cp, tm1, td
+   tnm2, NMOS, 1.00, tm1, tm2, tma
+   tnmr, NMOS, 1.00, RESET_B, tma, VSS
+   tpm2, PMOS, 1.00, tm1, tm2, VDD
+   tpmr, PMOS, 0.42, RESET_B, tm2, VDD
+   tpmf, PMOS, 0.74, tm2, tmb, VDD
+   tpmc, PMOS, 0.74, cn, tm1, tmb
+   tnmc, NMOS, 0.74, cp, tm1, tmc
+   tnmf, NMOS, 0.74, tm2, tmc, VSS
+   tnsl, NMOS, 0.74, cp, ts1, tm2
+   tpsl, PMOS, 0.74, cn, ts1, tm2
+   tns2, NMOS, 0.42, ts1, ts2, VSS
+   tps2, PMOS, 0.42, ts1, ts2, VDD
+   tpsf, PMOS, 0.42, ts2, tsa, VDD
+   tpsc, PMOS, 0.42, cp, ts1, tsa
+   tpsr, PMOS, 0.42, RESET_B, ts1, VDD
+   tnsc, NMOS, 0.42, cn, ts1, tsb
+   tnsf, NMOS, 0.42, ts2, tsb, tsc
+   tnsr, NMOS, 0.42, RESET_B, tsc, VSS
+   tnq, NMOS, 0.74, ts1, Q, VSS
+   tpq, PMOS, 1.00, ts1, Q, VDD
 
-``arden_rstsync_1`` has 76 devices (50.6 um of NMOS and 15.0 um of PMOS). It has no NAND2 and no din
+``arden_rstsync_1`` has 62 devices (30.6 um of NMOS and 15.6 um of PMOS). It has no NAND2 and no din
 inverter (ndba, ndbb, pdba, pdbb, ndin and pdin), and two devices of its first master take other gates. All
 other devices are those of ``arden_sync2_1``.
 
 .. csv-table::
    :header: device, type, W (um), gate, drain, source
 
-   nm1bw, NMOS, 2 x 1.00, RESET_B, m1bw, VSS
-   nm1w, NMOS, 2 x 1.00, rst, m1w, VSS
+   nm1bw, NMOS, 2 x 1.07, RESET_B, m1bw, VSS
+   nm1w, NMOS, 2 x 1.07, rst, m1w, VSS
 
 Sizing
 ------
@@ -156,68 +181,146 @@ Sizing
      - NMOS (um)
      - PMOS (um)
    * - clock inverters (cn, cp)
-     - 2 x 1.00
-     - 2 x 1.00
+     - 1.07
+     - 1.07
    * - rst inverter
-     - 1.00
-     - 1.00
+     - 0.64
+     - 0.64
    * - NAND2 and din inverter
      - 0.64
      - 0.64
    * - latch inverters
      - 1.07
+     - 0.90
+   * - write stack, clock device
      - 1.07
-   * - write stack, each of its two devices
-     - 2 x 1.00
+     -
+   * - write stack, data device
+     - 2 x 1.07
      -
    * - reset device
-     - 1.00
+     - 0.80
      -
-   * - buffer inverters
-     - 0.15
-     - 0.20
-   * - output inverter
-     - 0.15
-     - 0.20
+   * - buffer inverters (sd1, sd1b, md2, md2b)
+     - 0.30
+     - 0.30
+   * - second stage input (td) and its dummy (tdx)
+     - 0.42
+     - 0.64
+   * - second stage
+     - as ``arden_dfrq_1``
+     - as ``arden_dfrq_1``
 
-Both write and reset are ratioed against the loop PMOS of 1.07 um. The write devices are 1.87 times its
-width and the reset device 0.93 times, above the least widths of 1.73 and 0.92 times found over the
-skewed corners in the plan. The reset sits on the NMOS node rather than as a PMOS on the inverse node,
-because a PMOS there would have to overpower the loop NMOS of 1.07 um, which takes several parallel
-devices whose drains all load the loop.
+The generator draws no active narrower than a contact (0.30 um), so the buffers that the plan sized at
+0.15/0.20 um are 0.30/0.30 um. ``tests/test_cell_widths.py`` holds every device of every cell to the
+widths that the generator draws. With the plan's first stage (a single 1.07 um write device in each stack
+position, 0.70 um loop PMOS and a 0.70 um reset) and these buffers, the first-stage loops read 68.7 and
+69.4 ps at slow, over the 68 ps that we allow the schematic. A smaller loop PMOS made the loops slower, not
+faster. A stronger PMOS speeds the loop but takes write margin, so we doubled the data device of each stack
+instead. The data device sits below the clock device, away from the latch node, so its width adds nothing
+to the node while the latch resolves, and the stack gains strength for the write.
 
-The loop inverters are balanced, NMOS and PMOS of equal width. At the balance point both carry the same
-current, so the weaker device sets the loop gain. With our first trial sizes (0.6 um of loop PMOS and
-write devices of 1.0 um) the master read 71.7 ps at slow with 1.0 um of loop NMOS, 77.6 ps with 2.0 um,
-and 61.8 ps with the PMOS raised to 1.0 um instead, all from ``benches/latch_tau.py``. Beyond
-one finger per inverter the gain levels off: with every latch width doubled the master read 62.6 ps at
-slow, 2 ps better for twice the width, so we kept single 1.07 um devices.
+.. list-table::
+   :header-rows: 1
+
+   * - data device (um)
+     - loop PMOS (um)
+     - reset (um)
+     - m1 tau, slow (ps)
+     - s1 tau, slow (ps)
+     - least write margin
+     - least reset margin
+   * - 1.07
+     - 0.70
+     - 0.70
+     - 68.7
+     - 69.4
+     - 1.34
+     - 1.56
+   * - 1.07
+     - 0.75
+     - 0.70
+     - 67.0
+     - 67.8
+     - 1.27
+     - 1.47
+   * - 1.07
+     - 0.80
+     - 0.70
+     - 65.9
+     - 66.5
+     - 1.20
+     - 1.39
+   * - 1.07
+     - 0.90
+     - 0.70
+     - 63.2
+     - 64.2
+     - 1.09
+     - 1.25
+   * - 2 x 0.80
+     - 0.80
+     - 0.70
+     - 65.3
+     - 66.5
+     - 1.39
+     - 1.39
+   * - 2 x 1.07
+     - 0.80
+     - 0.70
+     - 65.1
+     - 66.5
+     - 1.55
+     - 1.39
+   * - 2 x 1.07
+     - 0.90
+     - 0.80
+     - 63.1
+     - 64.5
+     - 1.40
+     - 1.43
+   * - 2 x 1.07
+     - 1.07
+     - 0.90
+     - 60.9
+     - 61.8
+     - 1.21
+     - 1.39
+
+Every row keeps the clock device at 1.07 um, the loop NMOS at 1.07 um and the 0.30/0.30 um buffers. The taus
+come from ``benches/latch_tau.py`` at slow_1p08V_125C on ``arden_sync2_1`` built with each row's sizes, and
+the margins from ``benches/margin.py`` at sf, 1.08 V, -40 C, the worst condition of every earlier run, all
+on 2026-12-22. The second-last row is the cell. Splitting the loop NMOS into two fingers made the loops
+slower (72.5 ps at 1.60 um and 73.8 ps at 2.14 um, with a 0.70 um PMOS), so it stays a single 1.07 um device.
 
 Reset
 =====
 
-rst clears every latch node through its own device, and the latches are cleared in each phase as
-follows.
+rst clears each jamb latch node through its own device, and RESET_B clears the second stage as in
+``arden_dfrq_1``: through the NAND2 that makes tm2 in its master and through tpsr, which pulls ts1 high
+inside its slave's loop. The cell is cleared in each phase as follows.
 
-- **CLK low.** The masters are open. m1 writes the 0 that the NAND2 (or RESET_B itself in
-  ``arden_rstsync_1``) presents, and m2 writes the 0 from the cleared s1, so the write stacks pull the same
-  way as the reset devices. The slaves hold, and their reset devices clear s1 and s2 against the loop
-  PMOS, so Q falls at once. After the release s2 stays 0 until the next CLK rise, and that rise copies the
-  cleared m2 (review row R11). Q first rises at the second CLK rise.
-- **CLK high.** The masters hold, and their reset devices clear m1 and m2 against the loop PMOS. The
-  slaves are open and write what the buffers carry; while the masters clear, the slaves' stacks briefly
-  pull against their reset devices, and the reset wins as soon as the master's 0 reaches the buffers.
-  After the release the masters still hold 0 and the slaves copy it, so Q stays low with no clock edge
-  (review row R9). The first CLK fall opens m1 to D, and Q first rises at the second CLK rise.
-- **Held, with CLK running.** Every latch node is held at 0 by its reset device, and every write stack
-  that opens writes a 0, so Q stays low whatever D and CLK do (review row R1).
+- **CLK low.** m1 is open and writes the 0 that the NAND2 (or RESET_B itself in ``arden_rstsync_1``)
+  presents, so its write stack pulls the same way as its reset device. s1 holds, and its reset device clears
+  it against the loop PMOS. The second stage's master is open to td, and its slave holds with ts1 pulled
+  high, so Q falls at once. After the release the slave holds the cleared value until the next CLK rise,
+  and that rise copies a master that sampled the cleared s1 (review row R11). Q first rises at the second
+  CLK rise.
+- **CLK high.** m1 holds, and its reset device clears it against the loop PMOS. s1 is open and writes what
+  the buffers carry, and its reset device wins as soon as the master's 0 reaches them. The second stage's
+  master holds, and its NAND2 forces tm2 high, which its open slave passes on, so Q falls at once. After the
+  release both masters still hold the cleared value and the slaves copy it, so Q stays low with no clock
+  edge (review row R9). Q first rises at the second CLK rise.
+- **Held, with CLK running.** Every jamb node is held at 0 by its reset device, every write stack that opens
+  writes a 0, and the second stage is held as in the flip-flop, so Q stays low whatever D and CLK do (review
+  row R1).
 
 Loop time constants
 ===================
 
 ``benches/latch_tau.py`` measures each loop on the whole cell's schematic netlist, so every latch carries
-its real load: the buffer inverters of the next latch, and for s2 the output inverter with Q unloaded. The
-masters are measured with CLK high, the slaves with CLK low, RESET_B high and D low.
+its real load: the buffer inverters of the next latch, and for the second stage its output inverter with Q
+unloaded. The masters are measured with CLK high, the slaves with CLK low, RESET_B high and D low.
 
 .. list-table::
    :header-rows: 1
@@ -225,24 +328,25 @@ masters are measured with CLK high, the slaves with CLK low, RESET_B high and D 
    * - loop
      - typ_1p20V_25C (ps)
      - slow_1p08V_125C (ps)
-   * - stage 1 master (m1, m1b), CLK high
-     - 35.3
+   * - first stage master (m1, m1b), CLK high
+     - 34.7
+     - 63.1
+   * - first stage slave (s1, s1b), CLK low
+     - 35.5
      - 64.5
-   * - stage 1 slave (s1, s1b), CLK low
-     - 35.3
-     - 64.5
-   * - stage 2 master (m2, m2b), CLK high
-     - 35.3
-     - 64.5
-   * - stage 2 slave (s2, s2b), CLK low
-     - 35.3
-     - 64.5
+   * - second stage master (tm1, tm2), CLK high
+     - 50.5
+     - 89.6
+   * - second stage slave (ts1, ts2), CLK low
+     - 70.0
+     - 131.7
 
-The table holds for both cells: the sixteen runs of ``latch_tau.py build/schematic/CELL.spice CELL
-xdut.X xdut.Xb --pins CLK=... RESET_B=1 --outputs Q`` at each corner on 2026-12-22 read the same figure to
-0.1 ps, because every latch carries the same load. All four loops meet the 65 ps budget at slow with
-0.5 ps to spare, which leaves 19.5 ps (30 %) under the 84 ps rows for wiring after extraction. The
-figures before the final sizes came from the same bench.
+The figures come from ``make sync-taus`` on 2026-12-22, and the table holds for both cells to 0.1 ps. The
+first-stage loops meet the 68 ps that we allow the schematic at slow, with 3.5 ps to spare on the slave,
+which leaves room under the 78 ps that every first-stage loop must meet after extraction. The spec's tau
+rows bind the first stage's loops only. The second stage's loops are reported beside them, and no row binds
+them, because the failure fraction counts the second
+stage through its setup time alone (review row R22).
 
 Second method
 -------------
@@ -262,28 +366,28 @@ node as its output for this, without a load of its own.
      - difference
    * - rise
      - typ_1p20V_25C
-     - 36.4
-     - 35.3
-     - +3.1 %
+     - 34.2
+     - 34.7
+     - -1.4 %
    * - fall
      - typ_1p20V_25C
-     - 36.3
-     - 35.3
-     - +2.9 %
+     - 34.1
+     - 34.7
+     - -1.6 %
    * - rise
      - slow_1p08V_125C
-     - 65.2
-     - 64.5
-     - +1.0 %
+     - 62.3
+     - 63.1
+     - -1.3 %
    * - fall
      - slow_1p08V_125C
-     - 65.0
-     - 64.5
-     - +0.7 %
+     - 62.2
+     - 63.1
+     - -1.5 %
 
-The figures come from ``benches/tcq_slope.py tau`` on ``build/schematic/arden_sync2_1.spice`` on
-2026-12-22. Each fit spans 11 to 14 offsets and 7 to 9 tau of rise, and each run took 45 ngspice runs and
-5.6 to 5.9 CPU-minutes. Both D edges agree, so the two write stacks leave the loop alike.
+The figures come from ``benches/tcq_slope.py tau`` on the revised ``build/schematic/arden_sync2_1.spice`` on
+2026-12-22. Each fit spans 12 to 14 offsets and 7.6 to 9.0 tau of rise, and each run took 45 ngspice runs and
+3.8 to 4.1 CPU-minutes. Both D edges agree, so the two write stacks leave the loop alike.
 
 Reset benches
 =============
@@ -310,14 +414,14 @@ The four benches are plain decks for ``signoff``, listed as ``[[bench]]`` entrie
      - fast_1p32V_m40C
    * - sync_reset_hold
      - -0.1 to 0.1
-     - 0.0011
-     - 0.0010
-     - 0.0012
+     - 0.0031
+     - 0.0028
+     - 0.0034
    * - sync_release_clk_high
      - -0.1 to 0.1
-     - 0.0012
-     - 0.0011
-     - 0.0013
+     - 0.0038
+     - 0.0035
+     - 0.0041
    * - sync_capture_after_high
      - at least 0.9
      - 1.000
@@ -325,9 +429,9 @@ The four benches are plain decks for ``signoff``, listed as ``[[bench]]`` entrie
      - 1.000
    * - sync_release_clk_low
      - -0.1 to 0.1
-     - 0.0011
-     - 0.0011
-     - 0.0013
+     - 0.0038
+     - 0.0035
+     - 0.0041
    * - sync_capture_after_low
      - at least 0.9
      - 1.000
@@ -335,14 +439,14 @@ The four benches are plain decks for ``signoff``, listed as ``[[bench]]`` entrie
      - 1.000
    * - rstsync_reset_hold
      - -0.1 to 0.1
-     - 0.0011
-     - 0.0011
-     - 0.00125
+     - 0.0031
+     - 0.0028
+     - 0.0034
    * - rstsync_release_clk_high
      - -0.1 to 0.1
-     - 0.0012
-     - 0.0011
-     - 0.0013
+     - 0.0038
+     - 0.0035
+     - 0.0041
    * - rstsync_capture_after_high
      - at least 0.9
      - 1.000
@@ -350,9 +454,9 @@ The four benches are plain decks for ``signoff``, listed as ``[[bench]]`` entrie
      - 1.000
    * - rstsync_release_clk_low
      - -0.1 to 0.1
-     - 0.0011
-     - 0.0011
-     - 0.0013
+     - 0.0038
+     - 0.0035
+     - 0.0041
    * - rstsync_capture_after_low
      - at least 0.9
      - 1.000
@@ -360,39 +464,11 @@ The four benches are plain decks for ``signoff``, listed as ``[[bench]]`` entrie
      - 1.000
 
 The figures come from ``signoff sim signoff/arden.toml BENCH --schematic --corner CORNER`` for each bench
-and corner on 2026-12-22, on the schematic netlists. The small peaks are CLK edges coupling into Q. Until
-the cells are drawn, both are listed in ``signoff/arden.toml`` as ``[[cell]]`` entries with an empty layout,
-and ``signoff run`` judges each row on the schematic and keeps the row itself open in ``signoff/pending``.
-
-Timed by ``tools/stage.py`` around ``signoff sim``, with four runs sharing the machine, one run took the
-following CPU time, of which ngspice's analysis was most.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - typ_1p20V_25C (s)
-     - slow_1p08V_125C (s)
-     - fast_1p32V_m40C (s)
-   * - sync_reset
-     - 6.2
-     - 5.7
-     - 5.4
-   * - sync_release
-     - 9.3
-     - 9.1
-     - 9.2
-   * - rstsync_reset
-     - 5.7
-     - 5.1
-     - 5.0
-   * - rstsync_release
-     - 9.2
-     - 8.5
-     - 8.6
-
-The release bench runs 32 ns against the flip-flop's 24 ns, because the window reaches the second CLK rise
-after each release. Three corners of all four benches take about 1.5 CPU-minutes on the schematic.
+and corner on 2026-12-22, on the schematic netlists of the revised circuit. The small peaks are CLK edges
+coupling into Q. Until the cells are drawn, both are listed in ``signoff/arden.toml`` as ``[[cell]]`` entries
+with an empty layout, and ``signoff run`` judges each row on the schematic and keeps the row itself open in
+``signoff/pending``. The release bench runs 32 ns against the flip-flop's 24 ns, because the window reaches
+the second CLK rise after each release.
 
 Logic run
 =========
@@ -402,12 +478,46 @@ corner for 72 ns, with one thread in its own folder. D falls and rises twice, an
 CLK high, pulsed inside one low phase, inside one high phase, and from a high phase into a low one. The test
 holds Q within 10 % of VDD of its expected level over eleven windows: D two CLK rises back, given 1 ns
 after each rise, and 0 from half a nanosecond after each reset until the second rise after its release.
-A stand-in in ``tests/cases/sync2_one_stack.py`` keeps only the stack that writes a 1 in each latch. It
-must fail the run where D has fallen, and it does, because nothing writes its 0 (review row R15). The same
-run at sf, fs, ss, ff and tt over 1.08 to 1.32 V and -40 to 125 C wrote every 0 and 1 and cleared every
-reset, in runs of the same deck with the corner changed; at ss, 1.08 V, 125 C Q took just over half a
-nanosecond to fall after RESET_B, through the small output inverter, so the test keeps to the typical
-corner.
+A stand-in in ``tests/cases/sync2_one_stack.py`` keeps only the stack that writes a 1 in each jamb latch.
+It must fail the run where D has fallen, and it does, because nothing writes its 0 (review row R15). Both
+pass and fail hold on the revised circuit, in the pytest run of 2026-12-22. The test keeps to the typical
+corner. An earlier run of the same deck over sf, fs, ss, ff and tt at 1.08 to 1.32 V and -40 to 125 C was
+made on the all-jamb circuit and has not been repeated on this one.
+
+Input pins
+==========
+
+``benches/pin_current.py`` checks that no input pin of any cell draws static current, which is how a net
+that is a port in another case shows up (review row R19). At the typical corner it drives every input
+vector and, for a clocked cell, each clock phase and reset state with each stored value, and reads every
+input source's current at the end of a 1 us dwell. It fails above 10 nA, and it fails when Q does not hold
+the value that the sequence should have left, so a state that was not reached is never counted.
+``make pin-current`` runs it on the schematic netlists of every cell with inputs and on the extracted
+netlists of the drawn ones, as part of ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - states
+     - worst pin
+     - current
+   * - ``arden_sync2_1``, schematic
+     - 16
+     - RESET_B (stored 1, CLK low, D high, RESET_B high)
+     - 74 pA
+   * - ``arden_rstsync_1``, schematic
+     - 8
+     - RESET_B (stored 1, CLK low, RESET_B high)
+     - 120 pA
+   * - first ``arden_sync2_1`` schematic (``tests/cases/sync2_input_on_pin.spice``)
+     - 16
+     - D (D high, RESET_B low)
+     - 248 uA
+
+The figures come from runs of the check on 2026-12-22. The old netlist, whose inverter drove the D pin,
+fails it, and ``tests/test_pin_current.py`` keeps that case. Some readings are the tail of a current that
+decays after a clock or reset edge, which overstates the current and so errs on the safe side.
 
 Write and reset margins
 =======================
@@ -433,16 +543,16 @@ both its nodes end within 10 % of VDD of the written state. Two details of the m
 
 - A transient whose time step collapses is run again with the trapezoidal method instead of Gear. The log's
   time-step failures must match the retries the trials record, one for one, and a trial that is short after
-  both methods fails the check. In the run below 5 of 12 420 transients were run again.
+  both methods fails the check. In the run below 2 of the 5 940 transients were run again.
 - In ``arden_rstsync_1`` the first master holds a 0 only from a reset, and with RESET_B high it writes a 1
   whenever CLK is low. For the first slave's write of a 0, the master's nodes are therefore kept at their
   start levels until the pins return to hold, as after a reset released while CLK is high. Without this the
   operation cannot flip at any width (a test shows both). The first master's own write of a 0 happens only
   with RESET_B low, with the reset device pulling the same node, so ``m1_reset`` judges that node.
 
-Worst margins, from ``make margin`` on 2026-12-22, the same stages that ``make test`` runs (28.8 and 22.8
-CPU-minutes). Every operation has its least margin at sf, 1.08 V, -40 C. A write stack's width is that of
-each of its two series positions, two 1000 nm devices in parallel.
+Worst margins of the revised circuit, from ``make margin`` on 2026-12-22 (7.5 and 4.9 CPU-minutes on 8
+workers). Every operation has its least margin at sf, 1.08 V, -40 C. A write stack is scaled as a whole, its
+1.07 um clock device with its two 1.07 um data fingers.
 
 .. list-table::
    :header-rows: 1
@@ -453,41 +563,41 @@ each of its two series positions, two 1000 nm devices in parallel.
      - least width (nm)
      - margin, ``arden_sync2_1``
      - margin, ``arden_rstsync_1``
-   * - write of a 1 (m1, s1, m2, s2)
-     - clock and data stack to the 1-side
-     - 2000
-     - 1232 to 1235
-     - 1.620
-     - 1.620 to 1.624
-   * - write of a 0 (m1, s1, m2, s2)
-     - clock and data stack to the 0-side
-     - 2000
-     - 1232 to 1235
-     - 1.620 to 1.624
-     - 1.620 (s1, m2, s2; m1 by reset)
-   * - reset (m1, s1, m2, s2)
+   * - write of a 1 (m1, s1)
+     - clock and data devices to the 1-side
+     - 1070 and 2 x 1070
+     - 764 and 2 x 764
+     - 1.400
+     - 1.400
+   * - write of a 0 (m1, s1)
+     - clock and data devices to the 0-side
+     - 1070 and 2 x 1070
+     - 764 and 2 x 764
+     - 1.400
+     - 1.400 (s1; m1 by reset)
+   * - reset (m1, s1)
      - reset NMOS
-     - 1000
-     - 645 to 647
-     - 1.546 (all four)
-     - 1.546 to 1.550
+     - 800
+     - 558 to 559
+     - 1.432
+     - 1.432 to 1.434
    * - overall
      -
      -
      -
-     - 1.546, m1_reset
-     - 1.546, s1_reset
+     - 1.400, m1_write_1
+     - 1.400, m1_write_1
 
-The figures differ by one bisection step (about 0.2 %) between operations of the same size, and between runs of
-the same operation with a different deck. The write stacks' margin of 1.62 and the reset's 1.55 leave room
-over the 1.2 limit for the layout's diffusion and wiring.
+The decision that ``make test`` runs found the same, every operation flipping at 1/1.2 of its drawn widths at
+all 45 conditions. The write stacks' 1.40 and the reset's 1.43 leave room over the 1.2 limit for the layout's
+diffusion and wiring.
 
 Second method. ``tests/test_margin_dc.py`` takes ``m1_reset`` of ``arden_sync2_1`` at its worst condition,
 breaks the loop at the gates of the inverter that drives m1, sweeps those gates in DC with the reset device on,
 and counts the loop's fixed points over reset widths of 0.50 to 0.80 times the drawn width in steps of 0.01.
 Three fixed points mean the old state still exists, one means only the reset state is left. In its run on
-2026-12-22 the fixed points fell from three to one at 0.650, against 0.647 from the transient bisection;
-the test requires the transient to lie within -3 % and +10 % of the DC threshold and runs in CI.
+2026-12-22 on the revised circuit the fixed points fell from three to one at 0.700, against 0.699 from the
+transient bisection. The test requires the transient to lie within -3 % and +10 % of the DC threshold and runs in CI.
 
 Stick count
 ===========
@@ -508,25 +618,25 @@ and diffusion breaks and gives the width before any room for routing, so a drawn
      - area (um2)
      - goal (um2)
    * - ``arden_sync2_1``
-     - 59
-     - 23
-     - 59 (20, 36)
-     - 6, 8
-     - 90
-     - 145.2
+     - 41
+     - 27
+     - 41 (22, 14)
+     - 10, 9
+     - 72
+     - 116.1
      - 85
    * - ``arden_rstsync_1``
-     - 56
-     - 20
-     - 56 (15, 36)
-     - 5, 7
-     - 85
-     - 137.1
+     - 38
+     - 24
+     - 38 (21, 14)
+     - 9, 8
+     - 67
+     - 108.1
      - 85
 
-The figures come from ``make stick`` on 2026-12-22. Both cells exceed the locked area goal of 85 um2, by 71 %
-and 61 % before routing, as review row R17 foresaw. The NMOS row sets the width: each latch has two write
-stacks of two devices, each 2.00 um and so two 1.00 um fingers, which makes 32 write devices against 23
-PMOS gates in all. Nothing has moved into the PMOS row yet. A PMOS reset on the other node would have to beat
-the 1.07 um loop NMOS, so the reset stays NMOS. The goals stay on the pending list as misses until the
-layouts measure them.
+The figures come from ``make stick`` on the revised schematics on 2026-12-22. Both cells exceed the locked
+area goal of 85 um2 (52 sites), by 37 % and 27 % before routing. The transmission-gate second stage and the
+single-finger clock inverters and write clock devices took 22 NMOS gate columns out of the all-jamb cell's
+59, and the doubled data devices put 4 back. The automatic pairing splits 22 gate columns between an NMOS and a PMOS of different gates, and column
+hints are the next lever (the flip-flop's hints took it to 1.69 sites a column). The goals stay on the
+pending list as misses until the layouts measure them.

@@ -20,7 +20,6 @@ DESCRIPTION = ROOT / "benches/margin/arden_sync2_1.toml"
 margin = load_bench("margin")
 
 WORST = margin.Condition("sf", 1.08, -40.0)        # worst condition of m1_reset in the full run
-RESET_NM = 1000                                    # drawn width of xnm1r
 FACTORS = [round(0.50 + 0.01 * step, 3) for step in range(31)]
 SWEEP_STEP = 0.004                                 # volts
 
@@ -47,7 +46,7 @@ def break_loop(lines, devices, node, gate):
     return out
 
 
-def dc_deck(lines, condition, factors):
+def dc_deck(lines, condition, factors, reset_width):
     vdd = condition.vdd
     deck = [f"* arden_sync2_1 m1 reset by broken-loop DC at {condition}",
             f".lib cornerMOSlv.lib mos_{condition.process}",
@@ -58,7 +57,7 @@ def dc_deck(lines, condition, factors):
             "vx vx 0 0"] + lines
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for number, factor in enumerate(factors):
-        deck += [f"alter n.xnm1r.nsg13_lv_nmos w = {factor * RESET_NM * 1e-9:.6g}",
+        deck += [f"alter n.xnm1r.nsg13_lv_nmos w = {factor * reset_width:.6g}",
                  f"dc vx 0 {vdd:g} {SWEEP_STEP:g}", f"wrdata dc_{number}.txt v(m1b)"]
     deck += [".endc", ".end", ""]
     return "\n".join(deck)
@@ -74,7 +73,8 @@ def fixed_points(path):
 
 def static_threshold(folder, condition):
     lines = break_loop(body(NETLIST.read_text(), "arden_sync2_1"), {"xnm1", "xpm1"}, "m1b", "vx")
-    run_ngspice(folder, dc_deck(lines, condition, FACTORS))
+    _, reset_width = margin.find_device(margin.read_netlist(NETLIST), "arden_sync2_1", "xnm1r")
+    run_ngspice(folder, dc_deck(lines, condition, FACTORS, reset_width))
     counts = [fixed_points(Path(folder) / f"dc_{number}.txt") for number in range(len(FACTORS))]
     assert set(counts) <= {1, 3}, counts
     assert counts[0] == 3 and counts[-1] == 1, "the threshold is outside the factors swept"

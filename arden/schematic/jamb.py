@@ -1,15 +1,17 @@
 from .builder import Cell
+from .flipflop import clock_inverters, flip_flop_stage
 
-# Widths in nm of the synchroniser stage, shared by arden_sync2_1 and arden_rstsync_1
+# Widths in nm of the synchronisers' first stage, shared by arden_sync2_1 and arden_rstsync_1
 SIZES = {
-    "clock_n": 2000, "clock_p": 2000,
+    "clock": 1070,
     "input_n": 640, "input_p": 640,
-    "reset_inverter_n": 1000, "reset_inverter_p": 1000,
-    "loop_n": 1070, "loop_p": 1070,
-    "write": 2000,
-    "reset": 1000,
-    "buffer_n": 150, "buffer_p": 200,
-    "output_n": 150, "output_p": 200,
+    "reset_inverter_n": 640, "reset_inverter_p": 640,
+    "loop_n": 1070, "loop_p": 900,
+    "write": 1070,
+    "write_data": 2140,
+    "reset": 800,
+    "buffer_n": 300, "buffer_p": 300,
+    "second_n": 420, "second_p": 640,
 }
 
 
@@ -29,9 +31,9 @@ class JambCell(Cell):
         # Clock devices sit next to the latch nodes, so a holding latch sees one drain per node
         # and none of the stack's middle nets.
         self.device(f"n{other}c", "n", size["write"], other, clock, f"{other}w")
-        self.device(f"n{other}w", "n", size["write"], f"{other}w", set_gate, "VSS")
+        self.device(f"n{other}w", "n", size["write_data"], f"{other}w", set_gate, "VSS")
         self.device(f"n{node}c", "n", size["write"], node, clock, f"{node}w")
-        self.device(f"n{node}w", "n", size["write"], f"{node}w", clear_gate, "VSS")
+        self.device(f"n{node}w", "n", size["write_data"], f"{node}w", clear_gate, "VSS")
 
         self.device(f"n{node}r", "n", size["reset"], node, reset, "VSS")
 
@@ -49,8 +51,7 @@ def synchroniser(name, data_port, sizes=None, cell_class=JambCell):
     size = cell.sizes
 
     # CLOCK AND RESET
-    cell.inverter("cn", "CLK", "cn", size["clock_n"], size["clock_p"])
-    cell.inverter("cp", "cn", "cp", size["clock_n"], size["clock_p"])
+    clock_inverters(cell, size["clock"])
     cell.inverter("rst", "RESET_B", "rst", size["reset_inverter_n"], size["reset_inverter_p"])
 
     # FIRST MASTER INPUT
@@ -61,16 +62,17 @@ def synchroniser(name, data_port, sizes=None, cell_class=JambCell):
     else:
         first, first_b = "RESET_B", "rst"
 
-    # STAGES
-    # Masters write while CLK is low (cn high), slaves while CLK is high (cp high).
+    # FIRST STAGE
+    # The master writes while CLK is low (cn high), the slave while CLK is high (cp high)
     cell.jamb("m1", "cn", first, first_b, "rst")
     cell.buffers("m1", "sd1")
     cell.jamb("s1", "cp", "sd1", "sd1b", "rst")
     cell.buffers("s1", "md2")
-    cell.jamb("m2", "cn", "md2", "md2b", "rst")
-    cell.buffers("m2", "sd2")
-    cell.jamb("s2", "cp", "sd2", "sd2b", "rst")
 
-    # OUTPUT
-    cell.inverter("q", "s2b", "Q", size["output_n"], size["output_p"])
+    # SECOND STAGE
+    # td takes s1's value for the flip-flop stage; tdx is a dummy on the other buffer, so both nodes of the
+    # first slave carry the same load
+    cell.inverter("td", "md2b", "td", size["second_n"], size["second_p"])
+    cell.inverter("tdx", "md2", "tdx", size["second_n"], size["second_p"])
+    flip_flop_stage(cell, "t", "td", "Q")
     return cell.module

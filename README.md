@@ -2,7 +2,7 @@
 
 arden-sync is a clock-domain-crossing macro for IHP SG13G2, built from our own 8-track cell library. Every view of every cell is generated from Python sources in this repository: the schematic in Hdl21 with ihp-hdl21, the layout through our stick step and klayout.db, and the LEF from the same geometry.
 
-The library so far holds `arden_inv_1` (3 sites, 4.84 um2) and `arden_tap_1` (2 sites) on the 0.48 x 3.36 um `arden_site`, with Liberty at three corners and Verilog models from our own characteriser, and a row block that OpenROAD places and routes from them. The flip-flop `arden_dfrq_1` (22 sites, 35.48 um2) is drawn and meets its reset rows after extraction; it has Liberty and Verilog at three corners, and its loop taus are checked after extraction by a second method (`doc/dfrq.rst`, `doc/flipflop_timing.rst`, `doc/compare.rst`). The synchronisers `arden_sync2_1` and `arden_rstsync_1` have jamb-latch schematics, sized to 64.5 ps loop taus at the slow corner, with reset benches met on the schematic (`doc/sync.rst`); they are not drawn yet. The row template is described in `doc/template.rst`, the characterisation in `doc/characterisation.rst`, and the open items are listed in `signoff/pending`.
+The library so far holds `arden_inv_1` (3 sites, 4.84 um2) and `arden_tap_1` (2 sites) on the 0.48 x 3.36 um `arden_site`, with Liberty at three corners and Verilog models from our own characteriser, and a row block that OpenROAD places and routes from them. The flip-flop `arden_dfrq_1` (22 sites, 35.48 um2) is drawn and meets its reset rows after extraction; it has Liberty and Verilog at three corners, and its loop taus are checked after extraction by a second method (`doc/dfrq.rst`, `doc/flipflop_timing.rst`, `doc/compare.rst`). The synchronisers `arden_sync2_1` and `arden_rstsync_1` have schematics with a jamb-latch first stage and the flip-flop's transmission-gate pair as their second stage, first-stage loop taus of 63.1 and 64.5 ps at the slow corner, and reset benches met on the schematic (`doc/sync.rst`); they are not drawn yet. The row template is described in `doc/template.rst`, the characterisation in `doc/characterisation.rst`, and the open items are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -29,7 +29,7 @@ The project needs the machine's `signoff` command, KLayout, Magic, Netgen, ngspi
 | path | contents |
 |---|---|
 | `arden/build.py`, `arden/cells.py` | the cell build driver, which writes each cell's schematic netlist, layout and LEF, and the loader of the cell files |
-| `arden/schematic/` | the schematic builders that the cell files call: devices with checked names, and the jamb-latch stage |
+| `arden/schematic/` | the schematic builders that the cell files call: devices with checked names, the flip-flop stage and the synchronisers' jamb-latch stage |
 | `arden/layout/` | the layout generator: rule table, row template, stick step, router, drawing steps (columns, diffusion, contacts, gates, pins), own metal checks and LEF |
 | `arden/spice/` | the ngspice runner, deck header, corners and waveform measurements that the characterisers and benches share |
 | `arden/timing/` | the characteriser (`python -m arden.timing characterise`), sequential arcs, the Liberty and Verilog writers and the comparison report |
