@@ -10,7 +10,7 @@ TIME := python3 tools/stage.py
 ROWBLOCK := build/rowblock
 
 .PHONY: all venv cells extract characterise views update-views compare rowblock signoff pytest test pending taus \
-	taus-extracted tcq-slope sync-taus margin margin-check pin-current stick clean
+	taus-extracted tcq-slope sync-taus loop-budget margin margin-check pin-current stick clean
 
 all: views signoff
 
@@ -125,6 +125,18 @@ sync-taus: cells
 	  done; \
 	done
 
+# FIRST-STAGE LOOP BUDGET
+# Both first-stage loops of each synchroniser at most 68 ps at slow on the schematic, which leaves room under
+# the 78 ps that they must meet after extraction
+BUDGET := $(PY) benches/loop_budget.py
+
+loop-budget: cells
+	$(TIME) loop-budget -- sh -c '\
+	  $(BUDGET) build/schematic/arden_sync2_1.spice arden_sync2_1 --loops m1:m1b:1 s1:s1b:0 --pins D=0 RESET_B=1 \
+	    --outputs Q --corner slow_1p08V_125C --limit 68 && \
+	  $(BUDGET) build/schematic/arden_rstsync_1.spice arden_rstsync_1 --loops m1:m1b:1 s1:s1b:0 --pins RESET_B=1 \
+	    --outputs Q --corner slow_1p08V_125C --limit 68'
+
 # WRITE AND RESET MARGINS
 # make test decides the 1.2 margin with one trial per operation and condition (about 3 CPU-minutes for both
 # cells); make margin bisects the least width for the report table (about 50 CPU-minutes)
@@ -157,7 +169,7 @@ pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: views pytest margin-check pin-current signoff pending
+test: views pytest loop-budget margin-check pin-current signoff pending
 
 clean:
 	rm -rf build/gds build/lef build/schematic build/signoff build/extracted build/characterise build/liberty build/verilog \

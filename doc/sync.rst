@@ -343,8 +343,10 @@ unloaded. The masters are measured with CLK high, the slaves with CLK low, RESET
 
 The figures come from ``make sync-taus`` on 2026-12-22, and the table holds for both cells to 0.1 ps. The
 first-stage loops meet the 68 ps that we allow the schematic at slow, with 3.5 ps to spare on the slave,
-which leaves room under the 78 ps that every first-stage loop must meet after extraction. The spec's tau
-rows bind the first stage's loops only. The second stage's loops are reported beside them, and no row binds
+which leaves room under the 78 ps that every first-stage loop must meet after extraction. ``make test`` holds
+both first-stage loops of each cell to 68 ps at slow on the schematic through ``benches/loop_budget.py``
+(``make loop-budget``), which fails when the larger loop is over the budget or any loop cannot be measured.
+The spec's tau rows bind the first stage's loops only. The second stage's loops are reported beside them, and no row binds
 them, because the failure fraction counts the second
 stage through its setup time alone (review row R22).
 
