@@ -331,9 +331,10 @@ probe's 64.4 ps on the schematic first, then added R15 to R18.
        the reset value. The reset synchroniser's first master takes RESET_B
        as its D (the plan, section 2).
      - ``benches/margin.py`` over tt, ss, ff, sf and fs, three supplies and
-       three temperatures, run by ``make test`` on both synchronisers'
-       schematics: least margin 1.55 (reset) and 1.62 (write) at sf, 1.08 V
-       and -40 C, against 1.2 (``doc/sync.rst``).
+       three temperatures on both synchronisers' schematics, decided at 1.2
+       by ``make test`` and bisected by ``make margin``: least margin 1.43
+       (reset) and 1.40 (write) at sf, 1.08 V and -40 C on the revised
+       circuit (``doc/sync.rst``).
 
 The reviewers of the revised scheme and of the jamb-latch stage also worked
 through cases that held: both reset options keep the R1 and R9 cases low node
