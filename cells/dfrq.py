@@ -1,5 +1,4 @@
-from arden.schematic.builder import Cell
-from arden.schematic.flipflop import clock_inverters, flip_flop_stage
+from arden.schematic.flipflop import flip_flop
 
 NAME = "arden_dfrq_1"
 PORTS = ["CLK", "D", "RESET_B", "Q"]
@@ -18,7 +17,4 @@ HINTS = {"columns": [
 
 
 def schematic():
-    cell = Cell(NAME, ["CLK", "D", "RESET_B"], ["Q"])
-    clock_inverters(cell)
-    flip_flop_stage(cell, "", "D", "Q")
-    return cell.module
+    return flip_flop(NAME)

@@ -438,7 +438,11 @@ What set the width
 
 - The two clocks cross each other over m1 between the input transmission gate and the master's feedback,
   because the feedback takes them in the opposite order. The router needs Metal2 there, and a routing
-  column more before nd, nmc and nm2 (the ``gaps`` hint, 0.51 um each, 1.53 um in all).
+  column more before nd, nmc and nm2 (the ``gaps`` hint, 0.51 um each, 1.53 um in all). Without the hint
+  the generator widens the cell itself where the router leaves nets sharing grid nodes, and the flip-flop
+  then routes at the same 22 sites after two widening rounds, with a site added before nmc/pmc and
+  nm2/pm2 (the router case ``tests/cases/router_dfrq_nogaps.py``). We keep the hint, so the committed
+  views stay as they were.
 - Three diffusion breaks cost about 0.5 um each over a shared region: one in both rows after the clock
   pair, one in the PMOS row after psl, and one in both rows before the output.
 - The staggered split gate nsl/psr needs wider spacing than a stacked one.

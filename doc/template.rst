@@ -65,6 +65,13 @@ Inside a cell
   them to either side of the column when they do not.
 - Nets are routed on the cell's columns and the seven Metal1 tracks, on Metal1 and on Metal2 where they must
   cross. Inside Metal2 is an obstruction in the LEF.
+- Where the router still leaves nets sharing grid nodes, the generator adds one site (the Metal2 pitch) on
+  the left of each gate column whose gap holds at least two thirds as many shared nodes as the most crowded
+  one, places the columns again and routes again, for at most six rounds. A hard cell costs width rather
+  than a hand-found setting. The rule is not minimal, since a round widens several gaps at once and none is
+  taken back. Six router cases in ``tests/cases/router_dfrq_*.py`` (the flip-flop without its ``gaps`` hint,
+  and five flip-flops with one gate net changed) route at 22 to 31 sites and pass the kit's DRC and LVS in
+  ``tests/test_router_cases.py``.
 - Metal1 and Metal2 notches under M1.b and Mn.b within a net are filled.
 
 Taps

@@ -1,10 +1,15 @@
+import bisect
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
+from arden.layout import draw
+from arden.layout.columns import place_slots
 from arden.layout.draw import DrawError, draw_cell
+from arden.layout.route import RouteError, Router
 from arden.layout.rules import kit_rules
 from arden.layout.stick import Device
 from arden.layout.template import build_template
@@ -188,3 +193,100 @@ def test_metal_piece_at_and_just_under_the_least_area(height, fails):
             check_metal(canvas, rules, 1.44, build_template())
     else:
         check_metal(canvas, rules, 1.44, build_template())
+
+
+# WIDENING
+def latch():
+    """A transmission-gate latch, which does not route at its compacted six sites."""
+    devices = [Device("ni", "n", "x", "C", "D", 0.42), Device("pi", "p", "x", "CB", "D", 0.42),
+               Device("nf", "n", "Q", "x", "VSS", 0.42), Device("pf", "p", "Q", "x", "VDD", 0.42),
+               Device("nb", "n", "y", "Q", "VSS", 0.42), Device("pb", "p", "y", "Q", "VDD", 0.42),
+               Device("nk", "n", "x", "CB", "y", 0.42), Device("pk", "p", "x", "C", "y", 0.42)]
+    return devices, ["D", "C", "CB", "Q"]
+
+
+def test_congested_latch_routes_only_when_widened(monkeypatch):
+    devices, ports = latch()
+    assert draw.stick_count(devices, ports)["sites"] == 6
+    with monkeypatch.context() as patch:
+        patch.setattr(draw, "ROUNDS", 0)
+        with pytest.raises(DrawError, match="nets still share grid nodes") as failed:
+            draw_cell("t_latch", devices, ports)
+    assert "widening" not in str(failed.value)
+    canvas, width = draw_cell("t_latch", devices, ports)
+    assert width == pytest.approx(7 * 0.48)
+
+
+@pytest.fixture
+def placements(monkeypatch):
+    """Column positions in nm of every placement that draw_cell makes."""
+    placed = []
+
+    def place(slots, *args):
+        sites, shapes = place_slots(slots, *args)
+        placed.append([slot.x for slot in slots])
+        return sites, shapes
+
+    monkeypatch.setattr(draw, "place_slots", place)
+    return placed
+
+
+def gaps(columns):
+    return [b - a for a, b in zip(columns, columns[1:])]
+
+
+def test_widening_lands_where_nets_share_nodes(monkeypatch, placements):
+    errors = []
+
+    class Spy(Router):
+        def route(self):
+            try:
+                return super().route()
+            except RouteError as err:
+                errors.append(err)
+                raise
+
+    monkeypatch.setattr(draw, "Router", Spy)
+    draw_cell("t_latch", *latch())
+    assert len(placements) == 2 and len(errors) == 1
+    before, after = placements
+    crowd = Counter(bisect.bisect_left(before, x) for x in errors[0].shared)
+    crowded = max(crowd, key=crowd.get)
+    assert 0 < crowded < len(before)
+    grown = [b - a for a, b in zip(gaps(before), gaps(after))]
+    assert grown == [480 if j + 1 == crowded else 0 for j in range(len(grown))]
+
+
+def test_widening_starts_from_the_gap_hint(placements):
+    # the hint opens the gap left of nf/pf, which is not enough, so the next round keeps it and widens left of nb/pb
+    canvas, width = draw_cell("t_latch", *latch(), {"gaps": {"nf": 0.48}})
+    assert len(placements) == 2
+    hinted, widened = map(gaps, placements)
+    assert hinted[2] > hinted[1] == hinted[0]
+    assert [b - a for a, b in zip(hinted, widened)] == [0, 480, 0]
+    assert width == pytest.approx(8 * 0.48)
+
+
+def test_widening_takes_the_crowded_gaps_and_the_right_end():
+    widening = {1: 480}
+    # three nodes left of the first column, three in the first gap, one in the second and three past the last
+    draw.widen(widening, [1000, 2000, 3000], [500, 600, 700, 1500, 1500, 1500, 2500, 3200, 3300, 3400], 480)
+    assert widening == {0: 480, 1: 960, 3: 480}
+
+
+def test_unroutable_cell_stops_after_the_round_bound(monkeypatch):
+    # the split gate's contacts clash inside their own column, where no gap between columns reaches
+    widths = []
+
+    class Counted(Router):
+        def route(self):
+            widths.append(self.width)
+            return super().route()
+
+    monkeypatch.setattr(draw, "Router", Counted)
+    devices = [Device("n", "n", "c", "b", "VSS", 0.42), Device("p", "p", "a", "f", "f", 0.42)]
+    with pytest.raises(DrawError, match=r"nets still share grid nodes after 60 passes, .* "
+                                        r"\(after 6 widening rounds: 2\.88 um left of n/p\)$"):
+        draw_cell("t_clash", devices, ["a", "c"])
+    assert len(widths) == draw.ROUNDS + 1 == 7
+    assert widths == sorted(widths) and widths[-1] > widths[0]

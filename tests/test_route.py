@@ -46,8 +46,9 @@ def test_walled_in_terminal_fails():
     # b's only contact height is inside a's drawn strap band, so it can never be reached
     fixed = {"VSS": [(0, -130, 4800, 130)]}
     terminals = [strap("a", 1000, 320, 3040), Terminal("b", 1000, None, (1680,)), strap("b", 3000, 320, 580)]
-    with pytest.raises(RouteError):
+    with pytest.raises(RouteError) as failed:
         router(terminals, fixed=fixed).route()
+    assert failed.value.shared == []        # no congestion, so nothing for the generator to widen
 
 
 def test_port_lands_on_two_metal2_tracks():

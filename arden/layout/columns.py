@@ -98,7 +98,7 @@ def plan_regions(slots, ports):
 
 
 # COLUMN POSITIONS
-def place_slots(slots, rows, regions, g, hints):
+def place_slots(slots, rows, regions, g, hints, widening=None):
     widths = {kind: {i: g.width(d) for i, d in rows[kind][0]} for kind in ("n", "p")}
 
     def reach(kind, i):
@@ -154,9 +154,12 @@ def place_slots(slots, rows, regions, g, hints):
     for i, (poly, metal, _) in enumerate(shapes):
         edge = max([g.poly_space // 2 - a[0] for a in poly] + [g.metal_side - a[0] for a in metal])
         need[(None, i)] = max(need[(None, i)], edge)
+    # widening[j] in nm moves column j and every column after it; widening[len(slots)] widens the right end
+    widening = widening or {}
     xs = []
     for j in range(len(slots)):
         x = max([need[(None, j)]] + [xs[i] + need[(i, j)] for i in range(j) if (i, j) in need] + [margin])
+        x += widening.get(j, 0)
         xs.append(x)
         margin = x + 1
 
@@ -168,6 +171,7 @@ def place_slots(slots, rows, regions, g, hints):
     for i, (poly, metal, _) in enumerate(shapes):
         right = max([right] + [xs[i] + a[2] + g.poly_space // 2 for a in poly] +
                     [xs[i] + a[2] + g.metal_side for a in metal])
+    right += widening.get(len(slots), 0)
     site = round(g.t.site_width * 1000)
     sites = max(math.ceil(right / site), hints.get("sites", 0))
     shift = (sites * site - right) // 2

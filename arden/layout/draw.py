@@ -1,3 +1,6 @@
+import bisect
+from collections import Counter
+
 from .canvas import Canvas, DrawError
 from .checks import check_metal, close_notches
 from .columns import place_slots, plan_regions, plan_slots
@@ -9,6 +12,8 @@ from .pins import place_labels
 from .route import RouteError, Router
 from .rules import kit_rules
 from .template import build_template
+
+ROUNDS = 6      # widenings tried after the first routing
 
 
 def stick_count(devices, ports, hints=None, rules=None):
@@ -30,16 +35,11 @@ def stick_count(devices, ports, hints=None, rules=None):
     return count
 
 
-def draw_cell(name, devices, ports, hints=None, rules=None):
-    rules = rules or kit_rules()
-    t = build_template(rules)
-    hints = hints or {}
-    g = Geometry(rules, t)
-    canvas = Canvas(name, rules)
-
-    slots = plan_slots(devices, hints)
-    rows, regions = plan_regions(slots, set(ports))
-    sites, shapes = place_slots(slots, rows, regions, g, hints)
+def lay_out(canvas, slots, rows, regions, g, hints, widening):
+    """Place the columns and draw all but the gates and the routes. Gives the width, the gate shapes, the router's
+    terminals and the fixed Metal1 in nm by net."""
+    t, rules = g.t, g.rules
+    sites, shapes = place_slots(slots, rows, regions, g, hints, widening)
     width = sites * t.site_width
     height = t.height
     place_contacts(slots, regions, g)
@@ -52,7 +52,6 @@ def draw_cell(name, devices, ports, hints=None, rules=None):
     draw_diffusion(canvas, slots, rows, regions, g)
     draw_marker(canvas, slots, rows, regions, g, t)
     terminals, fixed = draw_contacts(canvas, slots, regions, g, rules)
-    gates = gate_terminals(slots, shapes, g)
 
     # RAILS
     rail = round(t.rail_width * 500)
@@ -60,14 +59,53 @@ def draw_cell(name, devices, ports, hints=None, rules=None):
     wide = round(width * 1000)
     fixed["VSS"].append((0, -rail, wide, rail))
     fixed["VDD"].append((0, top - rail, wide, top + rail))
+    return width, shapes, terminals, fixed
 
-    # ROUTING
-    try:
-        router = Router(rules, t, width, terminals + gates, fixed, ports,
-                        pinned=hints.get("tracks"), spines=hints.get("spine"))
-        routes = router.route()
-    except RouteError as err:
-        raise DrawError(f"{name}: {err}") from None
+
+# WIDENING
+def widen(widening, columns, shared, step):
+    """Add step nm on the left of each gate column whose gap to the column before holds at least two thirds as
+    many shared nodes, counted over all router settings, as the most crowded gap. A node past the last column
+    counts for the right end."""
+    crowd = Counter(bisect.bisect_left(columns, x) for x in shared)
+    top = max(crowd.values())
+    for j in sorted(crowd):
+        if 3 * crowd[j] >= 2 * top:
+            widening[j] = widening.get(j, 0) + step
+
+
+def tried(widening, slots, rounds):
+    if not rounds:
+        return ""
+    names = ["left of " + "/".join(d.name for d in (s.nmos, s.pmos) if d) for s in slots] + ["at the right end"]
+    where = [f"{extra / 1000:.2f} um {names[j]}" for j, extra in sorted(widening.items())]
+    return f" (after {rounds} widening round{'s' if rounds > 1 else ''}: {', '.join(where)})"
+
+
+def draw_cell(name, devices, ports, hints=None, rules=None):
+    rules = rules or kit_rules()
+    t = build_template(rules)
+    hints = hints or {}
+    g = Geometry(rules, t)
+    slots = plan_slots(devices, hints)
+    rows, regions = plan_regions(slots, set(ports))
+
+    # ROUTING, WIDENED WHERE IT CANNOT CONVERGE
+    widening = {}
+    for attempt in range(ROUNDS + 1):
+        canvas = Canvas(name, rules)
+        width, shapes, terminals, fixed = lay_out(canvas, slots, rows, regions, g, hints, widening)
+        gates = gate_terminals(slots, shapes, g)
+        try:
+            router = Router(rules, t, width, terminals + gates, fixed, ports,
+                            pinned=hints.get("tracks"), spines=hints.get("spine"))
+            routes = router.route()
+            break
+        except RouteError as err:
+            if not err.shared or attempt == ROUNDS:
+                raise DrawError(f"{name}: {err}{tried(widening, slots, attempt)}") from None
+            # a step of one site, the Metal2 pitch, lets a widened gap take another Metal2 track
+            widen(widening, [slot.x for slot in slots], err.shared, round(t.site_width * 1000))
     draw_gates(canvas, slots, shapes, [router.height_of(gate) for gate in gates], g)
     for net, boxes in fixed.items():
         for box in boxes:

@@ -15,7 +15,9 @@ SETTINGS = [(2.5, 600, 1.6), (2.0, 400, 1.6), (4.0, 1000, 1.3), (1.5, 400, 1.3)]
 
 
 class RouteError(Exception):
-    pass
+    def __init__(self, message, shared=()):
+        super().__init__(message)
+        self.shared = list(shared)      # x in nm of each grid node left shared, an entry a node and setting
 
 
 @dataclass(frozen=True)
@@ -263,13 +265,14 @@ class Router:
 
     # ALL NETS
     def route(self):
-        failures = []
+        failures, shared = [], []
         for self.m2_cost, self.via_cost, growth in SETTINGS:
             try:
                 return self.negotiate(growth)
             except RouteError as err:
                 failures.append(str(err))
-        raise RouteError("no setting routes the cell: " + " | ".join(failures))
+                shared += err.shared
+        raise RouteError("no setting routes the cell: " + " | ".join(failures), shared)
 
     def negotiate(self, growth):
         nets = [net for net in self.terminals if net not in self.spines]
@@ -291,7 +294,8 @@ class Router:
         else:
             self.routes.update(routes)          # the last attempt stays for a picture of the failure
             where = sorted({(self.xs[i] / 1000, k) for i, k, _ in shared})[:6]
-            raise RouteError(f"nets still share grid nodes after {PASSES} passes, at (x, track) {where}")
+            raise RouteError(f"nets still share grid nodes after {PASSES} passes, at (x, track) {where}",
+                             sorted(self.xs[i] for i, _, _ in shared))
         self.routes.update(routes)
         for net, route in self.routes.items():
             if net not in self.spines:

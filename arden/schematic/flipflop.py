@@ -1,5 +1,14 @@
+from .builder import Cell
+
 # Widths in nm of the flip-flop's devices
 SMALL, MEDIUM, LARGE = 420, 740, 1000
+
+
+def flip_flop(name, cell_class=Cell):
+    cell = cell_class(name, ["CLK", "D", "RESET_B"], ["Q"])
+    clock_inverters(cell)
+    flip_flop_stage(cell, "", "D", "Q")
+    return cell.module
 
 
 def clock_inverters(cell, width=LARGE, clock="CLK"):

@@ -1,0 +1,13 @@
+from pathlib import Path
+
+from arden.cells import load_cell
+from arden.schematic.flipflop import flip_flop
+
+FLIP_FLOP = load_cell(Path(__file__).resolve().parents[2] / "cells/dfrq.py")
+NAME = "router_dfrq_nogaps"
+PORTS, DIRECTIONS = FLIP_FLOP.PORTS, FLIP_FLOP.DIRECTIONS
+HINTS = {"columns": FLIP_FLOP.HINTS["columns"]}     # the flip-flop's column order, with no gaps
+
+
+def schematic():
+    return flip_flop(NAME)
