@@ -642,3 +642,16 @@ single-finger clock inverters and write clock devices took 22 NMOS gate columns 
 59, and the doubled data devices put 4 back. The automatic pairing splits 22 gate columns between an NMOS and a PMOS of different gates, and column
 hints are the next lever (the flip-flop's hints took it to 1.69 sites a column). The goals stay on the
 pending list as misses until the layouts measure them.
+
+First routing
+-------------
+
+We ran the whole generator (``python -m arden.build``) on both revised schematics on 2026-12-22, with the
+automatic pairing and no hints, as a first sight of the layouts. Neither routes yet. In each cell the router
+stopped at its first setting, before any pass of negotiation, with "net s1b cannot reach its terminal", at
+x = 6.605 um in ``arden_sync2_1`` and at x = 4.175 um in ``arden_rstsync_1``, in about 4 CPU-seconds each. In
+``arden_sync2_1`` that terminal is the PMOS gate contact of a split column that pairs nm1c (gate cn) with
+pmd2 (gate s1b), hemmed in by the contacts and straps of its neighbours. A terminal that cannot be reached is
+not congestion, so the generator's widening does not act on it. Column hints in the cell files, as the
+flip-flop has, which pair each latch's NMOS and PMOS on one gate and cut the 22 split columns, are the next
+step, together with the area.
