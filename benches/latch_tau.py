@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from arden.spice.measure import MeasureError, read_table  # noqa: E402
 from arden.spice.run import CONTROL, Corner, SpiceError, read_corners, run_ngspice  # noqa: E402
+from arden.spice.run import subckt_ports as spice_ports  # noqa: E402
 
 SWEEP_STEP = 0.5e-3
 OFFSET = 1e-3
@@ -27,14 +27,10 @@ class TauError(Exception):
 
 # NETLIST PORTS
 def subckt_ports(netlist, cell):
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise TauError(f"no netlist {netlist}")
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
-    if not match:
-        raise TauError(f"{netlist} holds no subcircuit {cell}")
-    return [port for port in match.group(1).split() if "=" not in port]
+    try:
+        return spice_ports(netlist, cell)
+    except SpiceError as err:
+        raise TauError(str(err)) from None
 
 
 def parse_levels(items):

@@ -78,7 +78,7 @@ def test_missing_edge_charge_fails():
 
 # CELL FILES
 def test_missing_netlist_and_subcircuit_fail(tmp_path):
-    with pytest.raises(SpiceError, match="no extracted netlist"):
+    with pytest.raises(SpiceError, match="no netlist"):
         subckt_ports(tmp_path / "none.spice", "t_cell")
     path = tmp_path / "t.spice"
     path.write_text(".subckt other A Y VDD VSS\n.ends\n")

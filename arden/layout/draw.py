@@ -16,14 +16,19 @@ from .template import build_template
 ROUNDS = 6      # widenings tried after the first routing
 
 
-def stick_count(devices, ports, hints=None, rules=None):
-    """Columns, breaks and the width that compaction gives, before any room for routing."""
-    rules = rules or kit_rules()
-    t = build_template(rules)
-    hints = hints or {}
-    g = Geometry(rules, t)
+def plan(devices, ports, hints, rules):
+    """Rule geometry, gate columns, diffusion rows and regions of a cell."""
+    g = Geometry(rules, build_template(rules))
     slots = plan_slots(devices, hints)
     rows, regions = plan_regions(slots, set(ports))
+    return g, slots, rows, regions
+
+
+def stick_count(devices, ports, hints=None, rules=None):
+    """Columns, breaks and the width that compaction gives, before any room for routing."""
+    hints = hints or {}
+    g, slots, rows, regions = plan(devices, ports, hints, rules or kit_rules())
+    t = g.t
     sites, _ = place_slots(slots, rows, regions, g, hints)
     count = {"columns": len(slots), "sites": sites, "area_um2": round(sites * t.site_width * t.height, 4),
              "split": sum(1 for s in slots if s.nmos and s.pmos and s.nmos.gate != s.pmos.gate),
@@ -84,11 +89,9 @@ def tried(widening, slots, rounds):
 
 def draw_cell(name, devices, ports, hints=None, rules=None):
     rules = rules or kit_rules()
-    t = build_template(rules)
     hints = hints or {}
-    g = Geometry(rules, t)
-    slots = plan_slots(devices, hints)
-    rows, regions = plan_regions(slots, set(ports))
+    g, slots, rows, regions = plan(devices, ports, hints, rules)
+    t = g.t
 
     # ROUTING, WIDENED WHERE IT CANNOT CONVERGE
     widening = {}

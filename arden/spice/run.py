@@ -46,7 +46,7 @@ def read_corners(path=LIMITS):
 def subckt_ports(netlist, name):
     netlist = Path(netlist)
     if not netlist.is_file():
-        raise SpiceError(f"no extracted netlist {netlist}; run signoff extract first")
+        raise SpiceError(f"no netlist {netlist}")
     # the schematic netlister puts the ports on a continuation line
     text = re.sub(r"\n\+", " ", netlist.read_text())
     match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
