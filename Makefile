@@ -1,8 +1,8 @@
 VENV := build/venv
 PY := $(VENV)/bin/python
-CELLS := cells/inv.py cells/tap.py cells/dfrq.py
-SCHEMATIC_CELLS := cells/sync2.py cells/rstsync.py
-SCHEMATIC_NAMES := arden_sync2_1 arden_rstsync_1
+CELLS := cells/inv.py cells/tap.py cells/dfrq.py cells/sync2.py cells/rstsync.py
+SYNC_CELLS := cells/sync2.py cells/rstsync.py
+SYNC_NAMES := arden_sync2_1 arden_rstsync_1
 LOGIC_CELLS := arden_inv_1 arden_dfrq_1
 PHYSICAL_CELLS := arden_tap_1
 KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
@@ -23,7 +23,6 @@ $(VENV)/.done: requirements.txt tools/python311.sh
 
 cells: venv
 	$(TIME) cells -- $(PY) -m arden.build $(CELLS)
-	$(TIME) schematics -- $(PY) -m arden.build --schematic-only $(SCHEMATIC_CELLS)
 
 extract: cells
 	$(TIME) extract -- signoff extract signoff/arden.toml
@@ -113,29 +112,32 @@ tcq-slope: extract
 	done
 
 # SYNCHRONISER LOOP TAUS
-# The first stage's jamb latches (m1, s1) and the second stage's transmission-gate latches (tm1, ts1)
-sync-taus: cells
-	for corner in typ_1p20V_25C slow_1p08V_125C; do \
+# The first stage's jamb latches (m1, s1) and the second stage's transmission-gate latches (tm1, ts1), on the
+# schematic and after extraction
+sync-taus: cells extract
+	for netlists in schematic extracted; do for corner in typ_1p20V_25C slow_1p08V_125C; do \
 	  for cell in arden_sync2_1 arden_rstsync_1; do \
 	    data=""; [ $$cell = arden_sync2_1 ] && data="D=0"; \
 	    for loop in m1:m1b:1 s1:s1b:0 tm1:tm2:1 ts1:ts2:0; do set -- $$(echo $$loop | tr : ' '); \
-	      $(TAU) build/schematic/$$cell.spice $$cell xdut.$$1 xdut.$$2 --pins CLK=$$3 $$data RESET_B=1 \
-	        --outputs Q --corner $$corner --out build/latch_tau/$$cell || exit 1; \
+	      $(TAU) build/$$netlists/$$cell.spice $$cell xdut.$$1 xdut.$$2 --pins CLK=$$3 $$data RESET_B=1 \
+	        --outputs Q --corner $$corner --out build/latch_tau/$$netlists/$$cell || exit 1; \
 	    done; \
 	  done; \
-	done
+	done; done
 
 # FIRST-STAGE LOOP BUDGET
-# Both first-stage loops of each synchroniser at most 68 ps at slow on the schematic, which leaves room under
-# the 78 ps that they must meet after extraction
+# Both first-stage loops of each synchroniser at most 68 ps at slow on the schematic, and at most 78 ps after
+# extraction, which leaves room under the 84 ps rows for the mismatch spread
 BUDGET := $(PY) benches/loop_budget.py
 
-loop-budget: cells
-	$(TIME) loop-budget -- sh -c '\
-	  $(BUDGET) build/schematic/arden_sync2_1.spice arden_sync2_1 --loops m1:m1b:1 s1:s1b:0 --pins D=0 RESET_B=1 \
-	    --outputs Q --corner slow_1p08V_125C --limit 68 && \
-	  $(BUDGET) build/schematic/arden_rstsync_1.spice arden_rstsync_1 --loops m1:m1b:1 s1:s1b:0 --pins RESET_B=1 \
-	    --outputs Q --corner slow_1p08V_125C --limit 68'
+loop-budget: cells extract
+	$(TIME) loop-budget -- sh -c 'for view in schematic:68 extracted:78; do \
+	  netlists=$${view%:*}; limit=$${view#*:}; \
+	  $(BUDGET) build/$$netlists/arden_sync2_1.spice arden_sync2_1 --loops m1:m1b:1 s1:s1b:0 --pins D=0 RESET_B=1 \
+	    --outputs Q --corner slow_1p08V_125C --limit $$limit --out build/loop_budget/$$netlists || exit 1; \
+	  $(BUDGET) build/$$netlists/arden_rstsync_1.spice arden_rstsync_1 --loops m1:m1b:1 s1:s1b:0 --pins RESET_B=1 \
+	    --outputs Q --corner slow_1p08V_125C --limit $$limit --out build/loop_budget/$$netlists || exit 1; \
+	done'
 
 # WRITE AND RESET MARGINS
 # make test decides the 1.2 margin with one trial per operation and condition (about 3 CPU-minutes for both
@@ -153,8 +155,8 @@ margin-check: cells
 # schematic netlists and on the extracted ones of the drawn cells
 pin-current: cells extract
 	$(TIME) pin-current -- $(PY) benches/pin_current.py --pairs \
-	  $(foreach cell,$(LOGIC_CELLS) $(SCHEMATIC_NAMES),build/schematic/$(cell).spice:$(cell)) \
-	  $(foreach cell,$(LOGIC_CELLS),build/extracted/$(cell).spice:$(cell))
+	  $(foreach cell,$(LOGIC_CELLS) $(SYNC_NAMES),build/schematic/$(cell).spice:$(cell)) \
+	  $(foreach cell,$(LOGIC_CELLS) $(SYNC_NAMES),build/extracted/$(cell).spice:$(cell))
 
 margin: cells
 	$(TIME) margin-sync2 -- $(MARGIN) build/schematic/arden_sync2_1.spice benches/margin/arden_sync2_1.toml \
@@ -163,7 +165,7 @@ margin: cells
 	  --report build/margin/arden_rstsync_1.txt
 
 stick: venv
-	$(PY) -m arden.build --stick $(SCHEMATIC_CELLS)
+	$(PY) -m arden.build --stick $(SYNC_CELLS)
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"

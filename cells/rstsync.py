@@ -1,8 +1,14 @@
 from arden.schematic.jamb import synchroniser
+from arden.schematic.sync_hints import columns
 
 NAME = "arden_rstsync_1"
 PORTS = ["CLK", "RESET_B", "Q"]
 DIRECTIONS = {"CLK": "INPUT", "RESET_B": "INPUT", "Q": "OUTPUT"}
+
+# Gap widths in um on the left of a column. The second stage keeps the flip-flop's three, and the others were
+# added where the router still left nets sharing grid nodes.
+HINTS = {"columns": columns(data=False),
+         "gaps": {"tnd": 0.51, "tnmc": 0.51, "tnm2": 0.51, "nsd1b": 0.48, "nsd1": 0.48}}
 
 
 def schematic(sizes=None):

@@ -40,9 +40,8 @@ Findings
        is therefore cleared in either clock phase (the plan, section 2).
      - For ``arden_dfrq_1``, the locked row ``dfrq_reset_hold`` on the
        extracted netlist at all three corners (peak 0.0035 of VDD at worst).
-       For the synchronisers, not built yet and listed in the pending list:
-       the rows of benches ``sync_reset`` and ``rstsync_reset`` will
-       cover it. They start from the operating point at full VDD with
+       For the synchronisers, the rows of benches ``sync_reset`` and
+       ``rstsync_reset`` on their extracted netlists. They start from the operating point at full VDD with
        RESET_B low (R12), run CLK with D high and bound the peak of v(Q)
        below 10 % of VDD at all three corners.
    * - R2
@@ -168,10 +167,9 @@ text, and nothing was simulated for them.
        the clocked feedback together with the input NAND2. Tau is measured
        again after the change (the plan, section 2).
      - For ``arden_dfrq_1``, its release and capture rows pass on the
-       extracted netlist at all three corners. For the synchronisers, not
-       built yet and listed in the pending list. The locked rows
-       ``dfrq_release_clk_high``, ``sync_release_clk_high`` and
-       ``rstsync_release_clk_high`` will bound the peak of Q below 10 % of
+       extracted netlist at all three corners, and so do both synchronisers'.
+       The locked rows ``dfrq_release_clk_high``, ``sync_release_clk_high``
+       and ``rstsync_release_clk_high`` bound the peak of Q below 10 % of
        VDD from a release with CLK high until the rise that may first set Q,
        and the ``_capture_after_high`` rows require Q above 90 % after it, at
        all three corners.
@@ -218,8 +216,8 @@ model of the plan and on the kit's flip-flop, and added R11 to R14.
      - The slave carries RESET_B inside its loop, and every release bench
        also releases with CLK stopped low (the plan, section 2).
      - For ``arden_dfrq_1``, its CLK-low release and capture rows pass on
-       the extracted netlist at all three corners. For the synchronisers, not
-       built yet and listed in the pending list. The locked rows
+       the extracted netlist at all three corners, and so do both
+       synchronisers'. The locked rows
        ``dfrq_release_clk_low``, ``sync_release_clk_low`` and
        ``rstsync_release_clk_low`` and their ``_capture_after_low`` rows, at
        all three corners.

@@ -643,10 +643,82 @@ single-finger clock inverters and write clock devices took 22 NMOS gate columns 
 hints are the next lever (the flip-flop's hints took it to 1.69 sites a column). The goals stay on the
 pending list as misses until the layouts measure them.
 
+Layout
+======
+
+Both cells are drawn by the generator in one row, with a column hint shared in
+``arden/schematic/sync_hints.py``. The first stage's write stacks and reset devices are NMOS only and stand
+alone in their columns, so the PMOS row breaks over them. The first master's and the first slave's stacks
+interleave around the master's loop, which keeps the nets that cross any gap between columns to five. The
+clock inverters sit between the first stage and the second, and the second stage keeps the flip-flop's own
+column order. Gaps on the left of some columns, found where the router left nets sharing grid nodes, give the
+router room.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - area (um2)
+     - goal (um2)
+   * - ``arden_sync2_1``
+     - 68
+     - 109.67
+     - 85
+   * - ``arden_rstsync_1``
+     - 64
+     - 103.22
+     - 85
+
+The NMOS row sets the width: 41 NMOS gate columns in ``arden_sync2_1`` and 38 in ``arden_rstsync_1``, each
+about 0.5 um with its diffusion contact, and the gaps of the hint (6.3 and 2.5 um). Both cells miss the 85 um2
+goal, which stays on the pending list with the measured areas. In ``signoff run signoff/arden.toml`` of
+2026-12-23 both cells pass drc, abutment, lvs, pex, lef and original, and the ten hold and release rows pass at
+all three corners on the extracted netlists. The clock nets cn and cp are routed by the generator from the
+clock inverters in the middle of the cell to both stages; they are not drawn as a straight spine on fixed
+tracks. The cells are not in the row block yet.
+
+Loop time constants after extraction
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop
+     - ``arden_sync2_1`` typ (ps)
+     - ``arden_sync2_1`` slow (ps)
+     - ``arden_rstsync_1`` typ (ps)
+     - ``arden_rstsync_1`` slow (ps)
+   * - first stage master (m1, m1b)
+     - 38.4
+     - 71.2
+     - 41.1
+     - 76.4
+   * - first stage slave (s1, s1b)
+     - 40.0
+     - 74.0
+     - 40.4
+     - 74.8
+   * - second stage master (tm1, tm2)
+     - 50.2
+     - 91.4
+     - 51.4
+     - 93.6
+   * - second stage slave (ts1, ts2)
+     - 91.2
+     - 176.5
+     - 81.0
+     - 156.4
+
+The figures come from ``benches/loop_budget.py`` on the netlists that ``signoff extract`` wrote on 2026-12-23.
+Every first-stage loop meets the 78 ps budget at slow, which ``make loop-budget`` holds in ``make test``. The
+largest, 76.4 ps in the reset synchroniser's master, leaves 1.6 ps. Extraction added 13 to 21 % to the
+first-stage loops. No row binds the second stage's loops.
+
 First routing
 -------------
 
-We ran the whole generator (``python -m arden.build``) on both revised schematics on 2026-12-22, with the
+Before the column hint, we ran the whole generator (``python -m arden.build``) on both revised schematics on 2026-12-22, with the
 automatic pairing and no hints, as a first sight of the layouts. Neither routes yet. In each cell the router
 stopped at its first setting, before any pass of negotiation, with "net s1b cannot reach its terminal", at
 x = 6.605 um in ``arden_sync2_1`` and at x = 4.175 um in ``arden_rstsync_1``, in about 4 CPU-seconds each. In
