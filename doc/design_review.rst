@@ -316,8 +316,9 @@ probe's 64.4 ps on the schematic first, then added R15 to R18.
        stands, and it becomes a listed miss with its measured area if the
        layout exceeds it. A slice over 36 sites gets tap columns at both
        macro edges (the plan, sections 2 and 6).
-     - Not built yet; listed in the pending list. The goals check on the
-       area, and the tiler's tap-distance check.
+     - The goals check on the drawn cells, which measures 109.67 and 103.22
+       um2 and keeps both goals in the pending list as misses. The tiler's
+       tap-distance check is not built yet and is listed there too.
    * - R18
      - Disabling the write with RESET_B as a third series device raises the
        least write width from 1.73 to 2.57 times the base at sf, 1.08 V and
@@ -425,6 +426,6 @@ what now covers them.
        widest cell that meets the goal is 52 sites.
      - Cosmetic.
      - The target is 52 sites.
-     - signoff's goals check on the drawn cells. The synchronisers are not
-       drawn yet, and their stick count is 72 and 67 sites before routing,
-       so both goals stay in the pending list.
+     - signoff's goals check on the drawn cells. The synchronisers are drawn
+       at 68 and 64 sites (109.67 and 103.22 um2), so both goals stay in the
+       pending list with their measured areas.
