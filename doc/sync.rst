@@ -715,6 +715,11 @@ Every first-stage loop meets the 78 ps budget at slow, which ``make loop-budget`
 largest, 76.4 ps in the reset synchroniser's master, leaves 1.6 ps. Extraction added 13 to 21 % to the
 first-stage loops. No row binds the second stage's loops.
 
+Second method after extraction. ``benches/tcq_slope.py tau`` on the extracted ``arden_sync2_1``, with a rising
+D at slow_1p08V_125C and ``--output xdut.s1 --master xdut.m1 xdut.m1b``, fitted 70.1 ps from the slope of the
+delay from CLK to s1 over 12 offsets and 7.6 tau of rise, against 71.2 ps by divergence (-1.5 %), in its run on
+2026-12-23.
+
 First routing
 -------------
 
