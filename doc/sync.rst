@@ -467,9 +467,11 @@ The four benches are plain decks for ``signoff``, listed as ``[[bench]]`` entrie
 
 The figures come from ``signoff sim signoff/arden.toml BENCH --schematic --corner CORNER`` for each bench
 and corner on 2026-12-22, on the schematic netlists of the revised circuit. The small peaks are CLK edges
-coupling into Q. Until the cells are drawn, both are listed in ``signoff/arden.toml`` as ``[[cell]]`` entries
-with an empty layout, and ``signoff run`` judges each row on the schematic and keeps the row itself open in
-``signoff/pending``. The release bench runs 32 ns against the flip-flop's 24 ns, because the window reaches
+coupling into Q. Now that both cells are drawn, ``signoff run signoff/arden.toml`` judges the rows on the
+extracted netlists, and in the clean-clone CI run of 2026-12-23 all ten passed at the three corners. The
+figures it reported, the worst over the corners, were 0.0013 (sync_reset_hold), 0.0023 and 0.0021
+(sync_release_clk_high and _low), 0.0014 (rstsync_reset_hold), 0.0020 and 0.0019 (rstsync_release_clk_high and
+_low), and 1.000 for every capture row. The release bench runs 32 ns against the flip-flop's 24 ns, because the window reaches
 the second CLK rise after each release.
 
 Logic run
