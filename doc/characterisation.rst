@@ -47,6 +47,14 @@ of the constraint searches, which run as bisections inside ngspice.
 
 - Each bench sets the state with fast edges first (CLK at 0.2 ns, and at 0.7 ns back low) and then runs the
   measured edge.
+- Each transient starts from an operating point that already holds the value those edges write into every
+  stage. The deck carries a ``.nodeset`` of every net, the starting guess: for 0 the operating point with
+  RESET_B low, which has one solution; for 1 the end of a transient that clocks a 1 through every stage and
+  settles for 3 ns, whose Q must lie within 10 % of VDD or the characterisation stops. Each guess runs once
+  for a cell at a corner. The preset edges stay, so every run keeps the same recent clock edges as before.
+- A deck declares its parameters once, and each run sets the sources' points with ``alter``, which takes effect
+  without a ``reset``. The clock-to-Q tables run in two decks, one for the kinds whose Q starts at 0 and one
+  for those whose Q starts at 1, each with its own guess.
 - Leakage is read 2 us after the state is set, with Gear integration and steps of up to 10 ns. Trapezoidal
   steps of that length ring in the supply currents. Steps of 1 ns read the same leakage within 0.01 % at the
   slow corner on ``arden_sync2_1`` and took four times as long.
@@ -89,14 +97,14 @@ Synchronisers
 - Liberty describes them as two ``ff`` groups on one clock and one clear, IQ1 taking D (or 1) and IQ2 taking
   IQ1, and Q as IQ2. OpenSTA and Yosys read this, and signoff's logic check agrees with it.
 - CLK to Q needs one more clock edge before the measured one: two preset edges fill both stages, D moves, one
-  edge carries it into the first stage and the measured edge into Q. The preset cycles are 0.8 ns, and D moves
-  0.7 ns before the next edge, because the jamb master takes about 0.45 ns to be written at the slow corner.
+  edge carries it into the first stage and the measured edge into Q. The preset cycles are 1 ns, and D moves
+  0.9 ns before the next edge, because the jamb master takes about 0.45 ns to be written at the slow corner.
   RESET_B to Q follows two preset edges.
 - ``arden_rstsync_1`` has only a rising CLK to Q. For its rise, RESET_B is held low through the preset edges and
   released before the carrying edge.
 - Their constraint tables are 2 x 2 (0.06 and 0.6 ns on both pins), since D and RESET_B are asynchronous
   in use. The cell files give that index as ``CONSTRAINT_SLEWS``. The ``specify`` checks of their Verilog
-  models take the 0.6 ns point, the middle of a two-point index by the writer's rule.
+  models take the point nearest 0.15 ns, which is 0.06 ns.
 - Setup, hold, recovery, removal and the clock pulse widths are judged on the first stage's copy of its bit,
   the net ``md2``, with the flip-flop's criterion. That is the first stage's aperture; in use the second
   stage has a whole cycle to take the first stage's value. A clearing pulse must clear both ``md2`` and Q.
@@ -109,10 +117,9 @@ Cost
 
 The first full run with both synchronisers, with 4 x 4 delay tables and 3 x 3 constraint tables on every
 sequential cell and a 1.5 ps bracket, took 32.1 CPU-minutes for the four logic cells at three corners, twice
-the plan's 16 for all nine cells. Almost all of it is the PSP model evaluated at each time step: an extracted synchroniser costs 0.2 to
-0.6 CPU-seconds a transient. In the last run of 2026-12-23 (``python -m arden.timing characterise`` of the
-four cells, eight workers) the stage took 16.35 CPU-minutes, still over the plan, so it stays on the pending
-list. Against the flip-flop's characterisation before the synchronisers, we cut it by:
+the plan's 16 for all nine cells. Almost all of it is the PSP model evaluated at each Newton iteration: an
+extracted synchroniser costs about 0.4 ms an iteration. Against the flip-flop's characterisation before the
+synchronisers, we cut it by:
 
 - 3 x 3 delay tables for sequential cells in place of 5 x 5, without the 0.02 ns slew and the 1 fF load;
 - 2 x 2 constraint tables (0.06 and 0.6 ns) for the synchronisers, whose D and RESET_B are asynchronous;
@@ -126,6 +133,49 @@ list. Against the flip-flop's characterisation before the synchronisers, we cut 
 Against the first run, no delay or slew at a shared grid point moved by more than 0.3 ps, no constraint or
 pulse width by more than 2.8 ps (a hold of ``arden_dfrq_1`` at fast, within the 3 ps bracket), and the shorter
 settling moved switching energies by up to 4.4 % (the smallest at fast) and no delay by more than 0.3 ps.
+That left the clean-clone stage at 16.0 to 19.6 CPU-minutes, at or over the plan for four cells.
+
+Two more cuts took it further. We timed them by the CPU time of every ngspice process of one
+``python -m arden.timing characterise`` of the four cells at three corners (eight workers, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - ngspice CPU-minutes
+   * - before
+     - 14.81
+   * - ``alter`` in place of ``alterparam`` and ``reset``
+     - 12.76
+   * - starting guess (``.nodeset``) for the operating point
+     - 9.89
+
+- A ``reset`` reads the netlist and the kit's model library again: about 0.1 CPU-seconds for an extracted
+  synchroniser, a third of a search run. Setting the sources with ``alter`` gives the same waveforms: every
+  constraint was unchanged, and no delay moved by more than 0.001 ps.
+- The operating point that starts each transient took about 260 Newton iterations through gmin stepping on
+  ``arden_sync2_1`` at slow, as many as the rest of a search run; from the guess it takes about a dozen.
+
+The guess moved figures, and we judged each change. Without it, the operating point held whichever value gmin
+stepping found. Where that was not the value that the preset edges write, Q toggled at the first preset
+edge and was still settling into its load when the measured event came: at slow, with 60 fF, Q of
+``arden_sync2_1`` stood at 1.055 V with 8.7 uA still flowing from VDD when RESET_B fell (1.062 V and
+6.2 uA for ``arden_dfrq_1``). From the guess Q stands at 1.080 V with under 0.2 uA. Against the run before
+both cuts:
+
+- RESET_B to Q became slower by up to 6.1 ps (``arden_sync2_1``, slow, 0.06 ns and 60 fF), 5.7 ps
+  (``arden_rstsync_1``) and 4.7 ps (``arden_dfrq_1``), all at 60 fF; its energy rose by up to 3.5 % for the
+  synchronisers;
+- CLK to Q of ``arden_dfrq_1`` with Q falling moved by up to 2.6 ps at 60 fF, and its fall energy at slow,
+  0.8 ns and 60 fF rose from 0.0152 to 0.0187 pJ. The old value stood out of its row (0.0184 to 0.0190 pJ at
+  the other points); the new row is smooth;
+- the least RESET_B pulse grew by up to 5.5 ps (``arden_sync2_1``, slow, 0.06 ns), since that search starts
+  from the same preset edges; a few setup and hold points moved by up to 2.9 ps, within the 3 ps bracket.
+
+Dropping the preset edges as well, with the guess alone setting the state, took the ngspice time to 7.95
+CPU-minutes, but it moved the flip-flop's setup by up to 8.3 ps and its recovery and removal by up to 5.1 ps
+at slow, and the passive clock energy by 1.7 %. Nodes between stacked devices then start from their
+operating point instead of from a recent clock edge, as in use, so we kept the preset edges.
 
 Four other cuts were tried and dropped:
 

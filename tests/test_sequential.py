@@ -1,26 +1,37 @@
 import copy
+import re
 
 import pytest
 
 from arden.spice.measure import MeasureError
-from arden.spice.run import CONTROL, Corner, run_ngspice
+from arden.spice.run import CONTROL, Corner, SpiceError, run_ngspice
 from arden.timing.liberty import LibertyError, library, parse
 from arden.timing.verilog import module_text
-from arden.timing.sequential import (INTERIOR_WINDOW, RESOLUTION, assemble, parse_search, search_control,
-                                     search_rounds, steps_for)
+from arden.timing.sequential import (INTERIOR_WINDOW, RESOLUTION, Stimulus, assemble, evaluate, nodeset_lines,
+                                     parse_search, search_control, search_rounds, step_source, steps_for)
 
 CORNER = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 
 
 # SEARCH IN NGSPICE
+def step_at(threshold, source="vq", points="0 0 1n 0 1.01n"):
+    """Lines that place a stand-in source for one run: after points, it steps to 1.2 V when the run's offset
+    is at least threshold."""
+    def place(offset):
+        return [f"let lv_{source} = 1.2*(({offset}) >= {threshold})",
+                f"alter @{source}[pwl] = [ {points} $&lv_{source} ]"]
+    return place
+
+
 def search_deck(threshold, low, high, capture=None, second=None):
     """Q steps to 1.2 V at 1 ns when the offset is at least threshold: a stand-in for a flip-flop. A second
     output, judged as well, steps when the offset is at least second."""
-    lines = ["* stand-in for a constraint search", f".param off=0 thr={threshold} thr2={second or threshold}",
-             "vq q 0 pwl(0 0 1n 0 1.01n {(off >= thr) ? 1.2 : 0})", "rq q 0 1k",
-             "vr r 0 pwl(0 0 1n 0 1.01n {(off >= thr2) ? 1.2 : 0})", "rr r 0 1k", ".control"] + CONTROL
+    lines = ["* stand-in for a constraint search", "vq q 0 pwl(0 0 1n 0 1.01n 0)", "rq q 0 1k",
+             "vr r 0 pwl(0 0 1n 0 1.01n 0)", "rr r 0 1k", ".control"] + CONTROL
     also = ("v(r)",) if second is not None else ()
-    lines += search_control("case 0 0", {}, low, high, 3e-9, "v(q)", 0.5e-9, 1.2, 1.2, capture, also)
+    first, other = step_at(threshold), step_at(second if second is not None else threshold, "vr")
+    place = lambda offset: first(offset) + other(offset)
+    lines += search_control("case 0 0", place, low, high, 3e-9, "v(q)", 0.5e-9, 1.2, 1.2, capture, also)
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -87,9 +98,12 @@ def outcomes(first, second):
                "clock_rise_pf": 0.002, "clock_fall_pf": 0.002} for kind in ("still_low", "still_high")]
     clear = lambda delay: [{"i": 0, "j": 0, "delay_ns": delay, "transition_ns": 0.04, "energy_pj": 0.005,
                             "clear_rise_pf": 0.003, "clear_fall_pf": 0.003}]
-    found = {"clock": clock, "clear0": clear(first), "clear1": clear(second),
-             "data": [{"rise": 0.008, "fall": 0.008}, {"rise": 0.002, "fall": 0.002}],
-             "leakage": [{"when": "!CLK", "power_pw": 400.0}]}
+    # the clock decks split by the value that Q starts at
+    start = {"rise": 0, "still_low": 0, "fall": 1, "still_high": 1}
+    found = {f"clock{level}": [point for point in clock if start[point["kind"]] == level] for level in (0, 1)}
+    found.update({"clear0": clear(first), "clear1": clear(second),
+                  "data": [{"rise": 0.008, "fall": 0.008}, {"rise": 0.002, "fall": 0.002}],
+                  "leakage": [{"when": "!CLK", "power_pw": 400.0}]})
     for kind in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal"):
         found[kind] = {"values": {(i, j): 0.01 for i in range(3) for j in range(3)}}
     for kind in ("mpw_high", "mpw_low", "mpw_clear"):
@@ -132,7 +146,8 @@ class ResetSync(Spec):
 
 def reset_outcomes():
     found = outcomes(0.1, 0.1)
-    found["clock"] = [point for point in found["clock"] if point["kind"] in ("rise", "still_high")]
+    for key in ("clock0", "clock1"):
+        found[key] = [point for point in found[key] if point["kind"] in ("rise", "still_high")]
     for kind in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "data"):
         del found[kind]
     return found
@@ -260,9 +275,9 @@ def test_non_strict_parse_gives_none_for_a_point_outside_its_window():
 
 @pytest.mark.parametrize("threshold,found", [(0.05e-9, True), (0.21e-9, False)])
 def test_capture_timed_far_away_still_needs_a_pass_inside_the_window(tmp_path, threshold, found):
-    lines = ["* stand-in for a constraint search", f".param off=0 thr={threshold}",
-             "vq q 0 pwl(0 0 1n 0 1.01n {(off >= thr) ? 1.2 : 0})", "rq q 0 1k", ".control"] + CONTROL
-    lines += search_control("case 0 0", {}, 0.0, 0.2e-9, 3e-9, "v(q)", 0.5e-9, 1.2, 1.2, True, (), 0.5e-9)
+    lines = ["* stand-in for a constraint search", "vq q 0 pwl(0 0 1n 0 1.01n 0)", "rq q 0 1k", ".control"] + CONTROL
+    lines += search_control("case 0 0", step_at(threshold), 0.0, 0.2e-9, 3e-9, "v(q)", 0.5e-9, 1.2, 1.2, True, (),
+                            0.5e-9)
     log = run_ngspice(tmp_path / "run", "\n".join(lines + [".endc", ".end", ""]))
     result = parse_search(log, "case", [(0, 0)], strict=False)[(0, 0)]
     assert (result is not None) == found
@@ -301,10 +316,10 @@ def test_verilog_chain_does_not_depend_on_the_order_of_the_state_groups():
 # SHARED CHECK TIME
 def test_capture_prints_its_check_and_a_given_check_skips_the_nominal_run(tmp_path):
     from arden.timing.sequential import parse_checks
-    lines = ["* stand-in for a constraint search", ".param off=0 thr=0.1e-9",
-             "vq q 0 pwl(0 0 1n 0 1.01n {(off >= thr) ? 1.2 : 0})", "rq q 0 1k", ".control"] + CONTROL
-    own = search_control("case 0 0", {}, 0.0, 0.4e-9, 3e-9, "v(q)", 0.5e-9, 1.2, 1.2, True)
-    given = search_control("case 0 1", {}, 0.0, 0.4e-9, 3e-9, "v(q)", 0.5e-9, 1.2, 1.2, True, (), None, 1.02e-9)
+    lines = ["* stand-in for a constraint search", "vq q 0 pwl(0 0 1n 0 1.01n 0)", "rq q 0 1k", ".control"] + CONTROL
+    own = search_control("case 0 0", step_at(0.1e-9), 0.0, 0.4e-9, 3e-9, "v(q)", 0.5e-9, 1.2, 1.2, True)
+    given = search_control("case 0 1", step_at(0.1e-9), 0.0, 0.4e-9, 3e-9, "v(q)", 0.5e-9, 1.2, 1.2, True, (), None,
+                           1.02e-9)
     log = run_ngspice(tmp_path / "run", "\n".join(lines + own + given + [".endc", ".end", ""]))
     checks = parse_checks(log, "case")
     assert list(checks) == [(0, 0)] and checks[(0, 0)] == pytest.approx(1.02e-9, abs=0.02e-9)
@@ -324,8 +339,74 @@ def test_garbled_or_impossible_check_time_fails(log, message):
 def test_a_nominal_run_that_fails_times_no_check(tmp_path):
     from arden.timing.sequential import parse_checks
     # short of thr, Q rises and falls back, so the nominal run has a clock-to-Q but does not capture
-    lines = ["* stand-in for a constraint search", ".param off=0 thr=0.6e-9",
-             "vq q 0 pwl(0 0 1n 0 1.01n 1.2 1.5n 1.2 1.51n {(off >= thr) ? 1.2 : 0})", "rq q 0 1k", ".control"]
-    lines += CONTROL + search_control("case 0 0", {}, 0.0, 0.4e-9, 3e-9, "v(q)", 0.5e-9, 1.2, 1.2, True, (), 0.5e-9)
+    lines = ["* stand-in for a constraint search", "vq q 0 pwl(0 0 1n 0 1.01n 1.2 1.5n 1.2 1.51n 0)", "rq q 0 1k",
+             ".control"]
+    place = step_at(0.6e-9, points="0 0 1n 0 1.01n 1.2 1.5n 1.2 1.51n")
+    lines += CONTROL + search_control("case 0 0", place, 0.0, 0.4e-9, 3e-9, "v(q)", 0.5e-9, 1.2, 1.2, True, (), 0.5e-9)
     log = run_ngspice(tmp_path / "run", "\n".join(lines + [".endc", ".end", ""]))
     assert "ENDFAIL case 0 0" in log and parse_checks(log, "case") == {}
+
+
+# STIMULUS SET BY ALTER
+def test_expression_takes_parameters_and_scale_letters():
+    values = {"t2": 2e-9, "rc": 0.1e-9, "rd": 0.2e-9, "vdd": 1.2}
+    assert evaluate("(t2+rc/2)-rd/2", values) == pytest.approx(1.95e-9)
+    assert evaluate("(7e-10)+(0.5n)", {}) == pytest.approx(1.2e-9)
+    assert evaluate("-d0*vdd", {"d0": 1, "vdd": 1.2}) == pytest.approx(-1.2)
+
+
+@pytest.mark.parametrize("offset", [0.05e-9, 0.3e-9])
+@pytest.mark.parametrize("function", ["min", "max"])
+def test_min_and_max_with_the_offset_left_to_ngspice_in_both_orders(offset, function):
+    text = evaluate(f"t2+{function}(off,rc)", {"t2": 1e-9, "rc": 0.1e-9}, {"off": "$middle"})
+    assert isinstance(text, str) and "$middle" in text
+    # the control language's abs and arithmetic, read here as Python
+    value = eval(text.replace("$middle", repr(offset)), {"abs": abs})
+    expected = 1e-9 + (min if function == "min" else max)(offset, 0.1e-9)
+    assert value == pytest.approx(expected)
+    assert evaluate(f"{function}(off,rc)", {"rc": 0.1e-9, "off": offset}) == pytest.approx(expected - 1e-9)
+
+
+@pytest.mark.parametrize("expr,message", [("t2+", "cannot read"), ("t2+late", "names late"),
+                                          ("t2**2", "cannot evaluate"), ("abs(t2)", "cannot evaluate")])
+def test_garbled_or_unknown_expression_fails(expr, message):
+    with pytest.raises(SpiceError, match=message):
+        evaluate(expr, {"t2": 1e-9})
+
+
+def test_placed_source_moves_its_edge_between_runs_without_a_reset(tmp_path):
+    s = Stimulus()
+    s.param("t2", 1e-9)
+    s.param("off", 0)
+    s.source("x", step_source("0", [("t2-off", "0.1n", "vdd")]))
+    lines = ["* a source set by alter", ".param vdd=1.2"] + s.lines() + ["rx x 0 1k", ".control"] + CONTROL
+    for number, middle in enumerate(("0.5e-9", "-0.25e-9")):
+        lines += [f'set middle = "{middle}"'] + s.placed({"t2": 2e-9, "vdd": 1.2}, {"off": "$middle"})
+        lines += ["tran 10p 4n", f"meas tran t{number} when v(x)=0.6 rise=1"]
+    log = run_ngspice(tmp_path / "run", "\n".join(lines + [".endc", ".end", ""]))
+    found = dict(re.findall(r"^(t\d)\s*=\s*(\S+)", log, re.M))
+    assert float(found["t0"]) == pytest.approx(1.55e-9, abs=2e-12)
+    assert float(found["t1"]) == pytest.approx(2.30e-9, abs=2e-12)
+
+
+# STARTING GUESS
+GUESS = (" time q xdut.m1 n.xdut.x0.nsg13_lv_nmos#GP clk vclk#branch\n"
+         " 1.0e-09 0.5 0.6 0.1 0.0 1e-6\n"
+         " 2.0e-09 1.2 0.0 0.2 0.0 2e-6\n")
+
+
+def test_guess_takes_the_last_row_and_leaves_out_driven_and_model_nodes(tmp_path):
+    path = tmp_path / "guess.txt"
+    path.write_text(GUESS)
+    assert nodeset_lines(path, ["CLK", "VDD", "VSS", None]) == [".nodeset v(q)=1.2", ".nodeset v(xdut.m1)=0"]
+
+
+@pytest.mark.parametrize("text,message", [(None, "no rows"), (GUESS.replace(" 0.2 ", " "), "no rows"),
+                                          (GUESS.replace("1.2 0.0", "high 0.0"), "not a number"),
+                                          (GUESS.replace("xdut.m1", "m1"), "no net inside")])
+def test_missing_or_garbled_guess_fails(tmp_path, text, message):
+    path = tmp_path / "guess.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        nodeset_lines(path, ["CLK"])

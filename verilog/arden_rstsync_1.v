@@ -24,7 +24,7 @@ module arden_rstsync_1 (CLK, RESET_B, Q);
   // delays at 0.15 ns input slew and 10 fF load, checks at the points nearest 0.15 ns
   specify
     (posedge CLK => (Q +: 1'b1)) = (0.268, 0.268);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.213, 0.213);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.214, 0.214);
     $recrem(posedge RESET_B, posedge CLK, 0.109, -0.107);
     $width(posedge CLK, 0.144);
     $width(negedge CLK, 0.204);

@@ -25,11 +25,11 @@ module arden_sync2_1 (CLK, D, RESET_B, Q);
   // delays at 0.15 ns input slew and 10 fF load, checks at the points nearest 0.15 ns
   specify
     (posedge CLK => (Q +: D)) = (0.277, 0.240);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.220, 0.220);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.221, 0.221);
     $setuphold(posedge CLK, D, 0.207, -0.167);
     $recrem(posedge RESET_B, posedge CLK, 0.211, -0.209);
     $width(posedge CLK, 0.141);
     $width(negedge CLK, 0.209);
-    $width(negedge RESET_B, 0.155);
+    $width(negedge RESET_B, 0.157);
   endspecify
 endmodule

@@ -1,6 +1,9 @@
+import ast
 import math
+import operator
 import re
 import shutil
+import threading
 
 from ..spice.measure import MeasureError, crossing, grid, integral, read_table, transition
 from ..spice.run import CONTROL, SpiceError, header, run_ngspice
@@ -27,7 +30,11 @@ def ramp(slew_ns):
 
 
 class Stimulus:
-    """Piecewise-linear sources whose corner times and levels are deck parameters or numbers."""
+    """Piecewise-linear sources whose corner times and levels are expressions of deck parameters.
+
+    The deck declares the parameters once (lines). Every run then sets each source to its points at that
+    run's values with alter (placed), which takes effect without a reset: a reset reads the netlist and the
+    kit's model library again, about 0.1 CPU-seconds an extracted synchroniser, a third of a search run."""
 
     def __init__(self):
         self.params = {}
@@ -45,6 +52,83 @@ class Stimulus:
             text = " ".join(f"{{{t}}} {{{v}}}" for t, v in points)
             lines.append(f"v{pin} {pin} 0 pwl({text})")
         return lines
+
+    def placed(self, values, free=None):
+        """ngspice lines that set every source to its points at values, which override the deck's own
+        parameters and must give vdd. free maps a parameter to the ngspice expression that holds it at run
+        time (the bisection's offset); a source that depends on it is built as a vector in the control script."""
+        values = {**self.params, **values}
+        free = dict(free or {})
+        for name, expr in list(free.items()):
+            try:
+                values[name] = float(expr)
+                del free[name]
+            except ValueError:
+                pass
+        lines = []
+        for pin, points in self.sources.items():
+            found = [evaluate(expr, values, free) for point in points for expr in point]
+            name = f"@v{pin}[pwl]".lower()
+            if all(isinstance(value, float) for value in found):
+                lines.append(f"alter {name} = [ {' '.join(f'{value:.12g}' for value in found)} ]")
+                continue
+            vector = f"pwl_{pin}".lower()
+            lines.append(f"let {vector} = vector({len(found)})")
+            lines += [f"let {vector}[{k}] = {value if isinstance(value, str) else format(value, '.12g')}"
+                      for k, value in enumerate(found)]
+            lines.append(f"alter {name} = {vector}")
+        return lines
+
+
+# PARAMETER EXPRESSIONS
+SCALE = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6"}
+OPERATORS = {ast.Add: (operator.add, "+"), ast.Sub: (operator.sub, "-"), ast.Mult: (operator.mul, "*"),
+             ast.Div: (operator.truediv, "/")}
+
+
+def evaluate(expr, values, free=None):
+    """The value of a deck expression (numbers with SPICE scale letters, parameters, + - * /, min and max)
+    as a float; or, where it names a parameter of free, an ngspice expression in its place (min and max
+    written with abs, which the control language has)."""
+    free = free or {}
+    text = re.sub(r"(?<=[0-9.])([fpnu])(?![A-Za-z0-9_])", lambda m: SCALE[m.group(1)], str(expr))
+    try:
+        tree = ast.parse(text, mode="eval").body
+    except SyntaxError:
+        raise SpiceError(f"cannot read the stimulus expression {expr!r}") from None
+
+    def show(value):
+        return value if isinstance(value, str) else f"({value:.12g})"
+
+    def walk(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id in free:
+                return f"({free[node.id]})"
+            if node.id not in values:
+                raise SpiceError(f"the stimulus expression {expr!r} names {node.id}, which has no value")
+            return float(values[node.id])
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            value = walk(node.operand)
+            sign = -1.0 if isinstance(node.op, ast.USub) else 1.0
+            return sign * value if isinstance(value, float) else f"({'-' if sign < 0 else ''}{value})"
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            left, right = walk(node.left), walk(node.right)
+            function, symbol = OPERATORS[type(node.op)]
+            if isinstance(left, float) and isinstance(right, float):
+                return function(left, right)
+            return f"({show(left)}{symbol}{show(right)})"
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in ("min", "max")
+                and len(node.args) == 2 and not node.keywords):
+            a, b = (walk(arg) for arg in node.args)
+            if isinstance(a, float) and isinstance(b, float):
+                return min(a, b) if node.func.id == "min" else max(a, b)
+            sign = "-" if node.func.id == "min" else "+"
+            return f"(({show(a)}+{show(b)}{sign}abs({show(a)}-{show(b)}))/2)"
+        raise SpiceError(f"cannot evaluate the stimulus expression {expr!r}")
+
+    return walk(tree)
 
 
 def step_source(start_level, edges):
@@ -83,10 +167,11 @@ class Sequential:
         self.data = roles.get("data")         # None where the first stage's D is tied to 1 inside the cell
         self.stages = roles.get("stages", 1)
         self.vdd = corner.vdd
-        self.shift = (self.stages - 1) * PERIOD
         self.lead = LEAD if self.stages > 1 else 0.0
         self.tail = 0.8e-9 if self.stages == 1 else 1.4e-9   # after a constraint's edge: twice the probe's delay
         self.window = (0.3e-9, 0.5e-9) if self.stages == 1 else (0.7e-9, 0.9e-9)   # offsets searched, before and after
+        self.lock, self.nodesets = threading.Lock(), {}
+        self.shift = (self.stages - 1) * PERIOD
         self.t2_clock = 1.5e-9 + (ADVANCE - 0.6e-9 + 2 * PERIOD) * (self.stages - 1)
         self.t2_clear = 1.5e-9 + self.shift
 
@@ -113,10 +198,53 @@ class Sequential:
             edges += [(f"{start:.6g}", fast, "vdd"), (f"{start + 0.5e-9:.6g}", fast, "0")]
         return edges
 
+    # STARTING GUESS
+    # The operating point that starts a transient of an extracted synchroniser took some 260 Newton iterations
+    # through gmin stepping, as many as the rest of a search run, and it held whichever value the iterations
+    # found. Each run now starts from a .nodeset of every net, the guess, for the value that the run's own
+    # preset edges then write into every stage: for 0 the operating point with RESET_B low, which has one
+    # solution; for 1 the end of a transient that clocks a 1 through every stage and settles for 3 ns. The
+    # operating point then takes about a dozen iterations, and nothing toggles before the measured events.
+    # The preset edges stay: they give each run the same recent clock edges as before.
+    def guess(self, folder, stored):
+        """.nodeset lines for every stage holding stored, run once for the cell at this corner."""
+        with self.lock:
+            if stored not in self.nodesets:
+                self.nodesets[stored] = self._stored_guess(folder / f"guess{stored}", stored)
+        return self.nodesets[stored]
+
+    def _stored_guess(self, folder, stored):
+        """Every net's voltage with CLK low and each stage holding stored."""
+        lines = header(self.spec, self.corner, f"every stage holding {stored}")
+        fast = f"{ramp(FAST_NS)}n"
+        if stored:
+            edges = []
+            for k in range(self.stages):
+                edges += [(f"{FIRST + k * PERIOD:.6g}", fast, "vdd"), (f"{FALL + k * PERIOD:.6g}", fast, "0")]
+            end = FALL + (self.stages - 1) * PERIOD + 3e-9
+            s = Stimulus()
+            s.source(self.clock, step_source("0", edges))
+            s.source(self.clear, [("0", "vdd")])
+            if self.data:
+                s.source(self.data, [("0", "vdd")])
+            lines += s.lines() + [".control"] + CONTROL
+            # the step ceiling is given, since a start time would set it to a fiftieth of the span kept
+            lines += [f"tran 10p {end:.6g} {end - 0.05e-9:.6g} 20p", "wrdata guess.txt all"]
+        else:
+            lines += [f"v{pin} {pin} 0 0" for pin in (self.clock, self.data, self.clear) if pin]
+            lines += [".control"] + CONTROL + ["op", "wrdata guess.txt all"]
+        run_ngspice(folder, "\n".join(lines + [".endc", ".end", ""]))
+        found = nodeset_lines(folder / "guess.txt", [self.clock, self.data, self.clear, "VDD", "VSS"])
+        output = next((line for line in found if line.lower().startswith(f".nodeset v({self.output.lower()})=")), None)
+        if output is None or abs(float(output.split("=")[-1]) - stored * self.vdd) > SETTLED * self.vdd:
+            raise MeasureError(f"{folder}: the guess of a stored {stored} does not hold it at {self.output}")
+        return found
+
     # CLOCK TO Q
-    def clock_job(self, folder):
-        """CLK to Q for each slew and load, Q rising and falling, and the same edges with Q still. Without a D
-        pin, RESET_B held low through the preset edges gives the 0 that the next edges replace by 1."""
+    def clock_job(self, folder, start):
+        """CLK to Q for each slew and load, Q rising and falling, and the same edges with Q still, of the kinds
+        whose Q starts at start (a deck for each, so that each starts from its own guess). Without a D pin,
+        RESET_B held low through the preset edges gives the 0 that the next edges replace by 1."""
         s = Stimulus()
         s.param("t2", self.t2_clock)
         s.param("rc", ramp(0.02) * 1e-9)
@@ -134,6 +262,7 @@ class Sequential:
             kinds = (("rise", 0, 1), ("fall", 1, 0), ("still_low", 0, 0), ("still_high", 1, 1))
         else:
             kinds = (("rise", 0, 1), ("still_high", 1, 1))
+        kinds = [kind for kind in kinds if kind[1] == start]
         runs, control = [], []
         for kind, d0, d1 in kinds:
             for i, slew in enumerate(self.spec.slews):
@@ -144,12 +273,13 @@ class Sequential:
                     # only a still Q needs the falling clock edge after t3
                     stop = t3 if kind in ("rise", "fall") else t3 + rc + 0.5e-9
                     name = f"clk_{kind}_{i}_{j}.txt"
-                    control += [f"alterparam rc={rc:.6g}", f"alterparam t3={t3:.6g}", f"alterparam d0={d0}",
-                                f"alterparam d1={d1}", f"alterparam load={load * 1e-12:.6g}", "reset",
+                    control += s.placed({"rc": rc, "t3": t3, "d0": d0, "d1": d1, "vdd": self.vdd})
+                    control += [f"alter cload = {load * 1e-12:.6g}",
                                 f"tran {max(rc / 20, 0.5e-12):.4g} {stop:.6g} 0 {max(min(rc / 20, 5e-12), 0.5e-12):.4g}",
                                 f"wrdata {name} v({self.clock}) v({self.output}) i(vvdd) i(v{self.clock})"]
                     runs.append((kind, i, j, slew, load, rc, t3, name))
         lines = header(self.spec, self.corner, "CLK to Q") + s.lines() + [f"cload {self.output} 0 {{load}}"]
+        lines += self.guess(folder.parent, start)
         lines += [".control"] + CONTROL + control + [".endc", ".end", ""]
 
         def collect():
@@ -214,12 +344,13 @@ class Sequential:
                 t3 = self.t2_clear + rr + (SETTLE_NS + self.spec.settle_ns_per_pf * load) * 1e-9
                 stop = t3 + rr + 0.5e-9
                 name = f"clear_{clock_level}{data_level}_{i}_{j}.txt"
-                control += [f"alterparam rr={rr:.6g}", f"alterparam t3={t3:.6g}",
-                            f"alterparam load={load * 1e-12:.6g}", "reset",
+                control += s.placed({"rr": rr, "t3": t3, "vdd": self.vdd})
+                control += [f"alter cload = {load * 1e-12:.6g}",
                             f"tran {max(rr / 20, 0.5e-12):.4g} {stop:.6g} 0 {max(min(rr / 20, 5e-12), 0.5e-12):.4g}",
                             f"wrdata {name} v({self.clear}) v({self.output}) i(vvdd) i(v{self.clear})"]
                 runs.append((i, j, slew, load, rr, t3, name))
         lines = header(self.spec, self.corner, "RESET_B to Q") + s.lines() + [f"cload {self.output} 0 {{load}}"]
+        lines += self.guess(folder.parent, 1)
         lines += [".control"] + CONTROL + control + [".endc", ".end", ""]
 
         def collect():
@@ -258,47 +389,49 @@ class Sequential:
         s.param("rd", ramp(0.02) * 1e-9)
         s.param("t2", 3e-9)
         tc50 = "(t2+rc/2)"
+        preset = [(f"{FIRST:.6g}", fast, "vdd"), (f"{FALL:.6g}", fast, "0"), ("t2", "rc", "vdd")]
         if kind in ("setup_rise", "setup_fall", "hold_rise", "hold_fall") and not self.data:
             raise SpiceError(f"{self.spec.name} has no data pin for {kind}")
         if kind in ("setup_rise", "setup_fall"):
             d0 = 0 if kind == "setup_rise" else 1
-            s.source(self.clock, step_source("0", [(f"{FIRST:.6g}", fast, "vdd"), (f"{FALL:.6g}", fast, "0"), ("t2", "rc", "vdd")]))
+            s.source(self.clock, step_source("0", preset))
             s.source(self.data, step_source(f"{d0}*vdd", [(f"{tc50}-off-rd/2", "rd", f"{1 - d0}*vdd")]))
             s.source(self.clear, [("0", "vdd")])
-            target, capture = 1 - d0, True
+            target, capture, stored = 1 - d0, True, d0
         elif kind in ("hold_rise", "hold_fall"):
             # Q starts at the other value, so the edge must move it while D leaves after the edge
             d0 = 0 if kind == "hold_rise" else 1
-            s.source(self.clock, step_source("0", [(f"{FIRST:.6g}", fast, "vdd"), (f"{FALL:.6g}", fast, "0"), ("t2", "rc", "vdd")]))
+            s.source(self.clock, step_source("0", preset))
             s.source(self.data, step_source(f"{1 - d0}*vdd", [(f"{SET:.6g}", fast, f"{d0}*vdd"),
                                                                (f"{tc50}+off-rd/2", "rd", f"{1 - d0}*vdd")]))
             s.source(self.clear, [("0", "vdd")])
-            target, capture = d0, True
+            target, capture, stored = d0, True, 1 - d0
         elif kind in ("recovery", "removal"):
             moment = f"{tc50}-off-rd/2" if kind == "recovery" else f"{tc50}+off-rd/2"
-            s.source(self.clock, step_source("0", [(f"{FIRST:.6g}", fast, "vdd"), (f"{FALL:.6g}", fast, "0"), ("t2", "rc", "vdd")]))
+            s.source(self.clock, step_source("0", preset))
             if self.data:
                 s.source(self.data, [("0", "vdd")])
             s.source(self.clear, step_source("0", [(moment, "rd", "vdd")]))
             target, capture = (1, True) if kind == "recovery" else (0, False)
+            stored = 0
         elif kind == "mpw_high":
             s.source(self.clock, pulse_source("0", "vdd"))
             if self.data:
                 s.source(self.data, [("0", "vdd")])
             s.source(self.clear, step_source("0", [(f"{FIRST:.6g}", fast, "vdd")]))
-            target, capture = 1, None
+            target, capture, stored = 1, None, 0
         elif kind == "mpw_low":
             s.source(self.clock, pulse_source("vdd", "0"))
             if self.data:
                 s.source(self.data, [("0", "vdd")])
             s.source(self.clear, step_source("0", [(f"{FIRST:.6g}", fast, "vdd")]))
-            target, capture = 1, None
+            target, capture, stored = 1, None, 0
         elif kind == "mpw_clear":
             s.source(self.clock, step_source("0", self.preset_edges()))
             if self.data:
                 s.source(self.data, [("0", "vdd")])
             s.source(self.clear, pulse_source("vdd", "0"))
-            target, capture = 0, None
+            target, capture, stored = 0, None, 1
         else:
             raise SpiceError(f"no stimulus for constraint {kind}")
 
@@ -308,7 +441,7 @@ class Sequential:
         rows = len(slews)
         columns = 1 if pulse else len(slews)
         ramps = lambda i, j: (ramp(slews[i]) * 1e-9, ramp(FAST_NS if pulse else slews[j]) * 1e-9)
-        head = header(self.spec, self.corner, kind) + s.lines()
+        head = header(self.spec, self.corner, kind) + s.lines() + self.guess(folder.parent, stored)
 
         def full_window(i, j):
             rc, rd = ramps(i, j)
@@ -339,7 +472,9 @@ class Sequential:
                 # the clock-to-Q that times the check depends on the clock's ramp, so a row shares its first
                 # point's
                 check = checks.get((i, 0)) if j else None
-                control += search_control(f"{kind} {i} {j}", {"rc": rc, "rd": rd, "t2": t2}, low, high, stop,
+                values = {"rc": rc, "rd": rd, "t2": t2, "vdd": self.vdd}
+                place = lambda offset, values=values: s.placed(values, {"off": offset})
+                control += search_control(f"{kind} {i} {j}", place, low, high, stop,
                                           self.judged, tc50, target * self.vdd, self.vdd, capture, also, nominal,
                                           check)
             return "\n".join(head + [".control"] + CONTROL + control + [".endc", ".end", ""])
@@ -375,9 +510,10 @@ class Sequential:
         s.source(self.data, step_source("0", [("1n", "rd", "vdd"), ("3n", "rd", "0")]))
         control = []
         for level in (0, 1):
-            control += [f"alterparam cl={level}", "reset", "tran 5p 5n 0 10p",
+            control += s.placed({"cl": level, "vdd": self.vdd}) + ["tran 5p 5n 0 10p",
                         f"wrdata data_{level}.txt i(v{self.data})"]
-        lines = header(self.spec, self.corner, "D capacitance") + s.lines() + [".control"] + CONTROL + control
+        lines = header(self.spec, self.corner, "D capacitance") + s.lines() + self.guess(folder.parent, 0)
+        lines += [".control"] + CONTROL + control
         lines += [".endc", ".end", ""]
 
         def collect():
@@ -421,13 +557,15 @@ class Sequential:
                         state = {self.clock: clock, self.data: data, self.clear: clear, self.output: q}
                         state.pop(None, None)
                         name = f"leak_{len(states)}.txt"
-                        control += [f"alterparam q={q}", f"alterparam cf={clock}", f"alterparam df={data}",
-                                    f"alterparam rf={clear}", f"alterparam cr={int(q == 1)}", "reset", "tran 10n 2u",
+                        control += s.placed({"q": q, "cf": clock, "df": data, "rf": clear, "cr": int(q == 1),
+                                             "vdd": self.vdd})
+                        control += ["tran 10n 2u",
                                     f"wrdata {name} v({self.output}) i(vvdd) "
                                     + " ".join(f"i(v{pin})" for pin in inputs)]
                         states.append((state, name))
         # Gear integration, because trapezoidal steps of nanoseconds ring in the supply currents
-        lines = header(self.spec, self.corner, "leakage") + s.lines() + [".option method=gear"]
+        lines = header(self.spec, self.corner, "leakage") + s.lines() + self.guess(folder.parent, 0)
+        lines += [".option method=gear"]
         lines += [".control"] + CONTROL + control
         lines += [".endc", ".end", ""]
 
@@ -448,6 +586,27 @@ class Sequential:
             return found
 
         return "\n".join(lines), collect
+
+
+# NODESET
+def nodeset_lines(path, driven):
+    """.nodeset lines from the last row of a wrdata of every vector, leaving out the nets that sources drive
+    and the nodes inside the kit's device models, whose names carry a '#'."""
+    rows = [row.split() for row in path.read_text().splitlines() if row.strip()] if path.is_file() else []
+    if len(rows) < 2 or any(len(row) != len(rows[0]) for row in rows):
+        raise MeasureError(f"{path}: no rows of node voltages under their names")
+    fixed = {pin.lower() for pin in driven if pin} | {"time"}
+    found = []
+    for name, value in zip(rows[0], rows[-1]):
+        if "#" in name or name.lower() in fixed:
+            continue
+        try:
+            found.append(f".nodeset v({name})={float(value):.9g}")
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {value!r} is not a number") from None
+    if not any(line.lower().startswith(".nodeset v(xdut.") for line in found):
+        raise MeasureError(f"{path}: no net inside the cell")
+    return found
 
 
 # ROUNDS OF SEARCHES
@@ -485,23 +644,24 @@ def steps_for(low, high):
     return max(1, math.ceil(math.log2((high - low) / RESOLUTION)))
 
 
-def search_control(label, params, low, high, stop, output, t_clock, target, vdd, capture, also=(), nominal=None,
+def search_control(label, place, low, high, stop, output, t_clock, target, vdd, capture, also=(), nominal=None,
                    check=None):
     """ngspice lines that bisect the window down to RESOLUTION, after one run of a capture at its passing
-    end, nominal (default: high), which times the check. A capture given check (the time from t_clock to the
-    check, from another point's nominal run) skips that run. The nominal run prints CHECK with its own.
+    end, nominal (default: high), which times the check. place(offset) gives the lines that set the stimulus
+    of one run, offset an ngspice expression (a number or $middle). A capture given check (the time from
+    t_clock to the check, from another point's nominal run) skips that run. The nominal run prints CHECK with
+    its own.
 
     Bounds are kept in string variables, which outlive the plot of each transient. A run passes when Q is
     within SETTLED of the target at the end and, for a capture, at the clock edge plus twice the clock-to-Q
     of the passing end; for a hold (capture False), when Q never leaves the target after the edge; for a
     pulse (capture None), at the end alone, and so must each output of also."""
-    lines = [f"alterparam {name}={value:.6g}" for name, value in params.items()]
+    lines = []
     band = SETTLED * vdd
 
     # no ceiling on the time step: the sources' corners set the breakpoints, and the outcome is a level
     def run(offset_expr):
-        out = [f"alterparam off={offset_expr}", "reset", f"tran 10p {stop:.6g} 0 20p",
-               f"meas tran qend find {output} at={stop * 0.999:.6g}"]
+        out = place(offset_expr) + [f"tran 10p {stop:.6g} 0 20p", f"meas tran qend find {output} at={stop * 0.999:.6g}"]
         if capture is None:
             judge = f"abs(qend-{target:.6g}) < {band:.6g}"
             for number, other in enumerate(also):
@@ -523,9 +683,10 @@ def search_control(label, params, low, high, stop, output, t_clock, target, vdd,
     elif capture:
         lines.append(f"set tcheck = {stop * 0.998:.6g}")
         body, judge = run(f"{high if nominal is None else nominal:.6g}")
-        body = body[:4] + [f"meas tran tq when {output}={vdd / 2:.6g} cross=last",
-                           f"let tcheckv = {t_clock:.6g} + 2*(tq - {t_clock:.6g})",
-                           "set tcheck = \"$&tcheckv\""] + body[4:]
+        cut = body.index(next(line for line in body if line.startswith("meas tran qend"))) + 1
+        body = body[:cut] + [f"meas tran tq when {output}={vdd / 2:.6g} cross=last",
+                             f"let tcheckv = {t_clock:.6g} + 2*(tq - {t_clock:.6g})",
+                             "set tcheck = \"$&tcheckv\""] + body[cut:]
         # a pass there counts for the bracket only where it is the window's own end
         on_bound = nominal is None or nominal == high
         # only a nominal run that captured times the check of the points that share it
@@ -610,7 +771,9 @@ def constraints_of(roles):
 def jobs(spec, corner, base):
     """(key, folder, maker) for every ngspice run of a flip-flop at one corner."""
     seq = Sequential(spec, corner)
-    found = [("clock", base / "clock", seq.clock_job), ("leakage", base / "leakage", seq.leakage_job)]
+    found = [(f"clock{start}", base / f"clock{start}", lambda folder, start=start: seq.clock_job(folder, start))
+             for start in (0, 1)]
+    found.append(("leakage", base / "leakage", seq.leakage_job))
     if seq.data:
         found.append(("data", base / "data", seq.data_job))
     for level in (0, 1):
@@ -643,7 +806,7 @@ def assemble(spec, corner, outcomes):
                                               "rise_power", "fall_power")}
     passive = {"rise_power": [None] * size[0], "fall_power": [None] * size[0]}
     clock_charge = {"rise": 0.0, "fall": 0.0}
-    for point in outcomes["clock"]:
+    for point in outcomes["clock0"] + outcomes["clock1"]:
         i, j, kind = point["i"], point["j"], point["kind"]
         if kind in ("rise", "fall"):
             tables[f"cell_{kind}"][i][j] = point["delay_ns"]
