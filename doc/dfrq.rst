@@ -485,12 +485,16 @@ Every constraint is found by bisection on one pass/fail criterion:
   For a minimum pulse width the end of the run alone decides.
 - For setup and recovery the flip-flop must take the new value. For hold, Q starts at the other value and
   must take the value that D holds at the edge while D leaves after it. For removal Q must stay cleared.
-- Each search first runs both ends of its window. If both pass or both fail the search stops with an error
-  rather than returning a window edge. It then halves the window 11 times, and the table keeps the passing
-  end.
-- All points of a table run in one ngspice process, and the bisection itself is written in ngspice's control
-  language, with the offset as a parameter of its own added to the clock edge.
+- Each search brackets the offset down to 3 ps, in rounds whose windows narrow from the table's first point,
+  and a point whose bracket does not hold both a failing and a passing run stops the characterisation with an
+  error rather than returning a window edge. The note Characterisation, section Constraint searches,
+  gives the rounds.
+- All points of a round run in one ngspice process, and the bisection itself is written in ngspice's control
+  language, with the offset a quantity of its own added to the clock edge. Each run sets the sources with
+  ``alter`` and starts from a guess that already holds the value its preset edges write.
 
-The characterisation of the flip-flop at three corners takes about 13 CPU-minutes (``make characterise`` on
-2026-12-22, 131 s of wall time on 8 cores). The constraint searches take 60 % of it, and a coarser time step
-moved a setup point by 7 ps, so we kept the step.
+On 2026-12-22 the first characterisation of the flip-flop at three corners took about 13 CPU-minutes
+(``make characterise``, 131 s of wall time on 8 cores), 60 % of it in the constraint searches, and a coarser
+time step moved a setup point by 7 ps, so we kept the step. The cuts since then, and what each moved, are in
+the note Characterisation, section Cost: in its last timing, on 2026-12-23, the flip-flop's ngspice runs at
+three corners took 2.3 CPU-minutes.

@@ -739,7 +739,7 @@ synchroniser) and IQ2 taking IQ1, with Q as IQ2. The Verilog model shifts D (or 
 each CLK rise and clears both at once when RESET_B falls, with its ``specify`` delays and checks from the middle
 of the typical tables. The way the characteriser handles the two stages is in ``doc/characterisation.rst``.
 
-The table gives the tables that ``python -m arden.timing characterise`` wrote on 2026-12-23: delays at
+The table gives the tables that ``make update-views`` wrote on 2026-12-23 with the code of commit 7b1bb9d: delays at
 0.15 ns on the input and 10 fF on Q, and constraints and pulse widths at 0.06 ns on both pins, the first point
 of their 2 x 2 index. Setup and hold are the first stage's aperture, judged on its buffered slave node md2.
 
@@ -754,26 +754,26 @@ of their 2 x 2 index. Setup and hold are the first stage's aperture, judged on i
      - slow
      - fast
    * - CLK to Q rise (ps)
-     - 277.3
+     - 277.2
      - 412.6
      - 195.0
      - 268.3
      - 398.6
      - 188.3
    * - CLK to Q fall (ps)
-     - 240.0
+     - 240.1
      - 351.5
      - 169.3
      - no arc
      - no arc
      - no arc
    * - RESET_B to Q (ps)
-     - 219.9
-     - 316.5
-     - 158.9
-     - 212.5
-     - 304.4
-     - 154.1
+     - 220.9
+     - 318.2
+     - 159.4
+     - 213.6
+     - 306.1
+     - 154.6
    * - setup of D, rising and falling (ps)
      - 207.2, 172.1
      - 339.1, 282.8
@@ -810,9 +810,9 @@ of their 2 x 2 index. Setup and hold are the first stage's aperture, judged on i
      - 231.0, 321.0
      - 102.9, 143.8
    * - least RESET_B low (ps)
-     - 154.7
-     - 220.1
-     - 111.1
+     - 157.4
+     - 225.6
+     - 113.8
      - 217.4
      - 345.5
      - 152.0
