@@ -156,6 +156,10 @@ Two more cuts took it further. We timed them by the CPU time of every ngspice pr
 - The operating point that starts each transient took about 260 Newton iterations through gmin stepping on
   ``arden_sync2_1`` at slow, as many as the rest of a search run; from the guess it takes about a dozen.
 
+In the clean-clone CI run of commit 5b1e83b (``.ci/run``, 2026-12-23) the characterise stage took 10.75
+CPU-minutes for the four logic cells, against 16.0 in the run before these cuts. That leaves 5 of the plan's
+16 for the three combinational cells still to come; ``arden_inv_1`` takes 0.06 of them at three corners.
+
 The guess moved figures, and we judged each change. Without it, the operating point held whichever value gmin
 stepping found. Where that was not the value that the preset edges write, Q toggled at the first preset
 edge and was still settling into its load when the measured event came: at slow, with 60 fF, Q of
