@@ -198,6 +198,19 @@ pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
+# MONTE CARLO, 200 SAMPLES
+# the benches of the spec rows through signoff sim, at the corners their rows name; tables to build/mc200
+MC200 := build/mc200
+.PHONY: mc200
+mc200: views
+	mkdir -p $(MC200)
+	for bench in sync_tcq rstsync_tcq; do \
+	  $(TIME) mc200-$$bench -- signoff sim signoff/arden.toml $$bench --corner typ_1p20V_25C --samples 200 \
+	    > $(MC200)/$$bench.txt || exit 1; \
+	  cp build/signoff/arden.sim.$$bench/spec/table.md $(MC200)/$$bench.table.md; \
+	  cp build/signoff/arden.sim.$$bench/spec/values.csv $(MC200)/$$bench.values.csv; \
+	done
+
 test: views pytest loop-budget margin-check pin-current signoff pending
 
 clean:
