@@ -38,7 +38,7 @@ Results
 -------
 
 The 20-sample figures come from ``signoff run signoff/arden.toml --only spec,faults`` of 2026-12-23 on the
-code of commit 8d3f1e2 plus this note; the 200-sample figures from ``make mc200`` on the same day, which runs
+benches and configuration of commit e76ca76; the 200-sample figures from ``make mc200`` on the same day, which runs
 the same benches through ``signoff sim`` with seeds 1 to 200 and leaves the tables in ``build/mc200``. Means,
 sigmas and extremes are those of the figures in the samples' run logs.
 
