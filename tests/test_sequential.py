@@ -410,3 +410,21 @@ def test_missing_or_garbled_guess_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(MeasureError, match=message):
         nodeset_lines(path, ["CLK"])
+
+
+@pytest.mark.parametrize("stored,level,held", [(1, 1.2 * 0.91, True), (1, 1.2 * 0.89, False),
+                                               (0, 1.2 * 0.09, True), (0, 1.2 * 0.11, False)])
+def test_guess_must_hold_its_value_at_the_output_within_a_tenth_of_vdd(stored, level, held):
+    from arden.timing.sequential import check_stored
+    lines = [f".nodeset v(Q)={level:.9g}", ".nodeset v(xdut.m1)=0"]
+    if held:
+        check_stored(lines, "Q", stored, 1.2, "case")
+    else:
+        with pytest.raises(MeasureError, match="does not hold"):
+            check_stored(lines, "Q", stored, 1.2, "case")
+
+
+def test_guess_without_the_output_fails():
+    from arden.timing.sequential import check_stored
+    with pytest.raises(MeasureError, match="does not hold"):
+        check_stored([".nodeset v(xdut.m1)=0"], "Q", 0, 1.2, "case")

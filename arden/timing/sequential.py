@@ -235,9 +235,7 @@ class Sequential:
             lines += [".control"] + CONTROL + ["op", "wrdata guess.txt all"]
         run_ngspice(folder, "\n".join(lines + [".endc", ".end", ""]))
         found = nodeset_lines(folder / "guess.txt", [self.clock, self.data, self.clear, "VDD", "VSS"])
-        output = next((line for line in found if line.lower().startswith(f".nodeset v({self.output.lower()})=")), None)
-        if output is None or abs(float(output.split("=")[-1]) - stored * self.vdd) > SETTLED * self.vdd:
-            raise MeasureError(f"{folder}: the guess of a stored {stored} does not hold it at {self.output}")
+        check_stored(found, self.output, stored, self.vdd, folder)
         return found
 
     # CLOCK TO Q
@@ -607,6 +605,14 @@ def nodeset_lines(path, driven):
     if not any(line.lower().startswith(".nodeset v(xdut.") for line in found):
         raise MeasureError(f"{path}: no net inside the cell")
     return found
+
+
+def check_stored(lines, output, stored, vdd, where):
+    """A guess must hold stored at the output, within SETTLED of its rail."""
+    prefix = f".nodeset v({output.lower()})="
+    found = next((line for line in lines if line.lower().startswith(prefix)), None)
+    if found is None or abs(float(found.split("=")[-1]) - stored * vdd) > SETTLED * vdd:
+        raise MeasureError(f"{where}: the guess of a stored {stored} does not hold it at {output}")
 
 
 # ROUNDS OF SEARCHES
