@@ -200,6 +200,7 @@ pending:
 
 # MONTE CARLO, 200 SAMPLES
 # the benches of the spec rows through signoff sim, at the corners their rows name; tables to build/mc200
+# (the clock-to-Q spread at typ, the metastability benches at typ and slow)
 MC200 := build/mc200
 .PHONY: mc200
 mc200: views
@@ -210,6 +211,12 @@ mc200: views
 	  cp build/signoff/arden.sim.$$bench/spec/table.md $(MC200)/$$bench.table.md; \
 	  cp build/signoff/arden.sim.$$bench/spec/values.csv $(MC200)/$$bench.values.csv; \
 	done
+	for bench in sync_meta rstsync_meta; do for corner in typ_1p20V_25C slow_1p08V_125C; do \
+	  $(TIME) mc200-$$bench-$$corner -- signoff sim signoff/arden.toml $$bench --corner $$corner --samples 200 \
+	    --out build/signoff/mc200.$$bench.$$corner > $(MC200)/$$bench.$$corner.txt || exit 1; \
+	  cp build/signoff/mc200.$$bench.$$corner/spec/table.md $(MC200)/$$bench.$$corner.table.md; \
+	  cp build/signoff/mc200.$$bench.$$corner/spec/values.csv $(MC200)/$$bench.$$corner.values.csv; \
+	done; done
 
 test: views pytest loop-budget margin-check pin-current signoff pending
 

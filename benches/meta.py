@@ -1,0 +1,651 @@
+"""Metastability bench of a synchroniser's first stage, one mismatch sample per call.
+
+signoff runs this as a command bench for each corner and sample. It loads $SIGNOFF_HEADER (the kit's mismatch
+sections and the sample's seed) and $SIGNOFF_NETLIST (the extracted cell) into one ngspice instance, so every
+transient of the sample sees the same devices, and changes only parameters between transients.
+
+For each data edge it finds the first master's balance offset (the CLK edge's delay after the data edge at which
+the master is left on its separatrix), fits clock-to-Q of the first slave against ln of the distance to balance,
+and takes the master's tau and the window T0 from the fit. The first slave's tau comes from its divergence from
+its own balance point with CLK low, and the second stage's setup from the same transient. meta_failure.py turns
+these into the failure fraction and the MTBF.
+"""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from arden.spice.run import SpiceError, subckt_ports  # noqa: E402
+from latch_tau import TauError, balance_point, fit_tau  # noqa: E402
+from meta_failure import FailureError, fail_fraction, mtbf_years  # noqa: E402
+
+
+# BENCH CONSTANTS
+DATA_EDGE = 0.1e-9          # middle of the data (or RESET_B) edge
+CLOCK_RAMP = 100e-12        # 0 to 100 %, 60 ps from 20 to 80 %
+DATA_RAMP = 100e-12
+RELEASE = 20e-12            # the first slave is held at its old value until here
+STEP = 5e-12                # transient step and largest step
+RELTOL = 1e-4
+RESOLVED = 0.8              # a latch is resolved when its nodes differ by this share of VDD
+MAX_STOP = 5e-9             # the longest transient
+MAX_TRANSIENTS = 12         # in one sample: the slave, the reference and every edge's runs
+
+# REFERENCE RUN: both data edges well ahead of their CLK edges
+REFERENCE = {"data": 0.1e-9, "rise": 0.9e-9, "fall": 1.5e-9, "back": 1.7e-9, "stop": 2.3e-9}
+
+# BALANCE SEARCH
+BRACKET = 4e-12             # first step from the guessed balance
+LAG = 0.65                  # the write stops this share of the CLK to cn delay after CLK
+NEAREST = 1e-15             # no run is aimed closer to balance than this
+FIRST_DOUBT = 0.2           # share of the nearest run's distance that the first estimate is trusted to
+SETTLED = 10                # the search ends when its last change is this much smaller than the nearest taken run
+FREE_TAU = 3                # runs near balance from which the estimate fits tau too
+
+# FIT ACCEPTANCE
+MASTER_FAR = 1e-11          # t_m stays on its line to here (slow corner, sync2)
+TCQ_FAR = 1e-12             # clock-to-Q of the first slave stays on its line to here
+MIN_POINTS = 4
+MIN_RISE = 3.0              # in tau
+MAX_RESIDUAL = 0.03         # largest residual, as a share of tau
+TCQ_ABOVE = 0.10            # the first slave's clock-to-Q slope may exceed the master's tau by this share
+TCQ_BELOW = 0.25            # and fall short of it by this one (T0 is extrapolated with the larger)
+
+# SLAVE DIVERGENCE
+SLAVE_SPLIT = 1e-3          # volts between the slave's nodes at release, about its balance point
+SWEEP_COARSE = 5e-3
+SWEEP_FINE = 0.1e-3
+SLAVE_LOW, SLAVE_HIGH = 10e-3, 200e-3
+
+CELLS = {
+    "arden_sync2_1": {"data": "D", "held": {"RESET_B": 1}, "edges": ("rise", "fall"), "slave": {"D": 0, "RESET_B": 1}},
+    "arden_rstsync_1": {"data": "RESET_B", "held": {}, "edges": ("rise",), "slave": {"RESET_B": 1}},
+}
+MASTER = ("xdut.m1", "xdut.m1b")
+SLAVE = ("xdut.s1", "xdut.s1b")
+SECOND = "xdut.tm1"
+SUPPLIES = ("VDD", "VSS")
+
+
+class MetaError(Exception):
+    pass
+
+
+# DECK
+def deck(header, netlist, cell, vdd):
+    """One deck for every analysis of the sample; parameters select the analysis."""
+    spec = CELLS[cell]
+    ports = subckt_ports(netlist, cell)
+    data = spec["data"]
+    for port in ports:
+        if port not in SUPPLIES + ("CLK", "Q", data) + tuple(spec["held"]):
+            raise MetaError(f"port {port} of {cell} has no source in the bench")
+    m, mb = MASTER
+    s, sb = SLAVE
+    lines = [
+        f"* {cell} metastability of the first stage",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        # off: CLK edge after the data edge. A parameter of its own, so it keeps its own significant digits.
+        f".param dedge={DATA_EDGE!r} off=0.8n cramp={CLOCK_RAMP!r} dramp={DATA_RAMP!r}",
+        ".param clkon=1 cfall=1 dold=0 dnew=1 dback=1 guard=150p",
+        f".param hold1=1 hold2=1 release={RELEASE!r} f1=0 f2={vdd!r}",
+        "vvdd VDD 0 {vdd}",
+        "vvss VSS 0 0",
+        "vclk CLK 0 pwl(0 0 {dedge+off-cramp/2} 0 {dedge+off+cramp/2} {clkon*vdd} {cfall-cramp/2} {clkon*vdd}"
+        " {cfall+cramp/2} 0)",
+        f"vdata {data} 0 pwl(0 {{dold*vdd}} {{dedge-dramp/2}} {{dold*vdd}} {{dedge+dramp/2}} {{dnew*vdd}}"
+        f" {{dback-dramp/2}} {{dnew*vdd}} {{dback+dramp/2}} {{dold*vdd}})",
+    ]
+    lines += [f"v{pin.lower()} {pin} 0 {level * vdd!r}" for pin, level in spec["held"].items()]
+    lines += [
+        "cq Q 0 5f",
+        f"xdut {' '.join(ports)} {cell}",
+        # FIRST SLAVE HOLD: closed switches set the slave's nodes, and open from release on
+        "vf1 f1 0 {f1}",
+        "vf2 f2 0 {f2}",
+        "vh1 h1 0 pwl(0 {hold1} {release} {hold1} {release+1p} 0)",
+        "vh2 h2 0 pwl(0 {hold2} {release} {hold2} {release+1p} 0)",
+        f"sf1 {s} f1 h1 0 hold",
+        f"sf2 {sb} f2 h2 0 hold",
+        ".model hold sw vt=0.5 vh=0.2 ron=10 roff=1e15",
+        # STOP FLAGS: the master run ends once master and slave agree and are resolved
+        f"bmaster mflag 0 v = '(time > dedge+off+guard) * (abs(v({m})-v({mb})) > {RESOLVED}*vdd)"
+        f" * (abs(v({s})-v({sb})) > {RESOLVED}*vdd) * ((v({m})-v({mb}))*(v({s})-v({sb})) > 0)'",
+        # the slave run ends once the slave has resolved and the second master's node has followed it
+        f"bslave sflag 0 v = '(time > release+5p) * (abs(v({s})-v({sb})) > {RESOLVED}*vdd)"
+        f" * ((v({s})-v({sb}))*(v({SECOND})-vdd/2) > 0) * (abs(v({SECOND})-vdd/2) > {RESOLVED / 2}*vdd)'",
+        f".option reltol={RELTOL:g}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# WAVEFORMS
+def crossings(time, value, level, start=0.0):
+    """Every crossing of level after start, as (time, +1 rising or -1 falling)."""
+    found = []
+    for i in range(len(time) - 1):
+        if time[i + 1] < start:
+            continue
+        v0, v1 = value[i] - level, value[i + 1] - level
+        if (v0 < 0 <= v1) or (v0 > 0 >= v1):
+            if v1 == v0:
+                continue
+            at = time[i] + (0 - v0) * (time[i + 1] - time[i]) / (v1 - v0)
+            if at >= start:
+                found.append((at, 1 if v1 > v0 else -1))
+    return found
+
+
+def read_master(time, clock, master, slave, vdd, sense):
+    """One master run: which bit the first stage kept, clock-to-Q of the first slave, and the master's
+    resolution time. sense is +1 where the new bit drives the node pairs positive, -1 where negative."""
+    n = len(time)
+    if not (n >= 2 and len(clock) == n and len(master) == n and len(slave) == n):
+        raise MetaError("a master run's waveforms are missing or of unequal length")
+    up = crossings(time, clock, vdd / 2)
+    rises = [at for at, direction in up if direction > 0]
+    if len(rises) != 1:
+        raise MetaError(f"CLK rises {len(rises)} times through half VDD, not once")
+    clock_at = rises[0]
+    dm = [sense * value for value in master]
+    ds = [sense * value for value in slave]
+    limit = RESOLVED * vdd
+    if not (abs(dm[-1]) > limit and abs(ds[-1]) > limit and dm[-1] * ds[-1] > 0):
+        raise MetaError(f"the first stage has not resolved by {time[-1] * 1e9:.3g} ns "
+                        f"(master {dm[-1]:.3g} V, slave {ds[-1]:.3g} V)")
+    start = next(i for i, t in enumerate(time) if t >= clock_at)
+    if ds[start] > 0:
+        raise MetaError("the first slave holds the new bit before the CLK edge")
+    captured = ds[-1] > 0
+    result = {"captured": captured, "clock": clock_at, "end": time[-1], "tcq": None, "t_m": None}
+    if captured:
+        # clock-to-Q of the first slave: its node pair half of VDD toward the new bit, the level at which the
+        # slave run takes the slave as resolved
+        rising = [at for at, direction in crossings(time, ds, 0.5 * vdd, clock_at) if direction > 0]
+        if not rising:
+            raise MetaError("the first slave took the new bit before the CLK edge")
+        result["tcq"] = rising[-1] - clock_at
+    # The master's resolution time: its last outward crossing of half VDD after the edge. A run far from
+    # balance never comes back inside it and has none.
+    level = 0.5 * vdd if captured else -0.5 * vdd
+    outward = 1 if captured else -1
+    out = [at for at, direction in crossings(time, dm, level, clock_at) if direction == outward]
+    if out:
+        result["t_m"] = out[-1] - clock_at
+    return result
+
+
+def write_zero(time, master, sense, after):
+    """When the master's node pair first crosses zero toward the new bit after the data edge."""
+    found = [at for at, direction in crossings(time, [sense * v for v in master], 0.0, after) if direction > 0]
+    if not found:
+        raise MetaError("the master never crosses toward the new bit in the reference run")
+    return found[0]
+
+
+# BALANCE MODEL
+# Near balance the master leaves its separatrix as exp(t / tau), so its resolution time t_m falls on one line in
+# ln |offset - balance|, with the same intercept on both sides (checked on arden_sync2_1 at slow from 1e-16 to
+# 1e-11 s, where the two sides agree within 0.5 ps). Every run that came near balance, taken or not, places
+# the balance point; only the taken ones give the first slave's clock-to-Q.
+def useful(runs):
+    """Runs that came near balance: the master resolved at least one tau after the CLK edge (set by edge())."""
+    return [r for r in runs if r["t_m"] is not None and r.get("near", True)]
+
+
+def bracket(runs):
+    """The balance lies after every run that kept the old bit and before every run that took the new one."""
+    kept = [r["offset"] for r in runs if not r["captured"]]
+    taken = [r["offset"] for r in runs if r["captured"]]
+    low, high = (max(kept) if kept else -math.inf), (min(taken) if taken else math.inf)
+    if low >= high:
+        raise MetaError(f"a run at {low * 1e12:.6g} ps kept the old bit after one at {high * 1e12:.6g} ps "
+                        "took the new one")
+    return low, high
+
+
+def solve(columns, ys):
+    """Least squares of ys on the given columns, by the normal equations; coefficients and residuals."""
+    n = len(columns)
+    matrix = [[sum(a * b for a, b in zip(columns[i], columns[j])) for j in range(n)] for i in range(n)]
+    vector = [sum(a * y for a, y in zip(columns[i], ys)) for i in range(n)]
+    for i in range(n):
+        pivot = max(range(i, n), key=lambda r: abs(matrix[r][i]))
+        if abs(matrix[pivot][i]) < 1e-300:
+            raise MetaError("the fit's runs do not separate its terms")
+        matrix[i], matrix[pivot] = matrix[pivot], matrix[i]
+        vector[i], vector[pivot] = vector[pivot], vector[i]
+        for r in range(n):
+            if r != i:
+                factor = matrix[r][i] / matrix[i][i]
+                matrix[r] = [a - factor * b for a, b in zip(matrix[r], matrix[i])]
+                vector[r] -= factor * vector[i]
+    coefficients = [vector[i] / matrix[i][i] for i in range(n)]
+    residuals = [y - sum(c * col[k] for c, col in zip(coefficients, columns)) for k, y in enumerate(ys)]
+    return coefficients, residuals
+
+
+def model_error(runs, balance, tau=None):
+    """Least squares of t_m = a + d [kept] - tau ln|offset - balance|: d lets the side that kept the old bit
+    resolve from its own intercept (arden_rstsync_1's sides differ; arden_sync2_1's agree within 0.5 ps), and
+    is fitted only when each side has a run and five runs or more are given. tau is fitted unless given."""
+    xs = [math.log(abs(r["offset"] - balance)) for r in runs]
+    ys = [r["t_m"] for r in runs]
+    sides = {r["captured"] for r in runs}
+    columns = [[1.0] * len(runs)]
+    if len(sides) == 2 and len(runs) >= 5:
+        columns.append([0.0 if r["captured"] else 1.0 for r in runs])
+    if tau is None:
+        columns.append(xs)
+        coefficients, errors = solve(columns, ys)
+        tau = -coefficients[-1]
+    else:
+        coefficients, errors = solve(columns, [y + tau * x for x, y in zip(xs, ys)])
+    intercept = coefficients[0]
+    return sum(e * e for e in errors), intercept, tau, max(abs(e) for e in errors)
+
+
+def candidates(low, high, runs):
+    """Trial balance points inside the bracket, dense in ln of the distance to both ends."""
+    offsets = [r["offset"] for r in runs]
+    span = max(offsets) - min(offsets) if len(offsets) > 1 else 0.0
+    far = max(span, 100e-12)
+    low = low if math.isfinite(low) else min(offsets) - far
+    high = high if math.isfinite(high) else max(offsets) + far
+    width = high - low
+    shares = sorted({10.0 ** (-k / 4) / 2 for k in range(0, 80)} | {k / 40 for k in range(1, 40)})
+    found = [low + width * s for s in shares] + [high - width * s for s in shares]
+    return [b for b in found if low < b < high and all(b != o for o in offsets)]
+
+
+def locate(runs, tau0, prior=None, far=MASTER_FAR):
+    """Balance estimate from the runs so far: None while too few runs have come near it. Runs further than
+    far from the estimate are left out once two others remain, as t_m bends there. tau is fitted from four
+    runs on; with fewer it is the other edge's, or the first slave's for the first edge."""
+    near = useful(runs)
+    low, high = bracket(runs)
+    if not near:
+        return None
+    if len(near) == 1:
+        if prior is None:
+            return None
+        r = near[0]
+        # prior: the intercept and tau of the other edge's fit, for the same master loop
+        distance = math.exp((prior[0] - r["t_m"]) / prior[1])
+        guess = r["offset"] - distance if r["captured"] else r["offset"] + distance
+        return min(max(guess, low), high)
+    estimate = None
+    for _ in range(3):
+        if estimate is not None:
+            close = [r for r in near if abs(r["offset"] - estimate) <= far]
+            if len(close) < 2 or len(close) == len(near):
+                break
+            near = close
+        estimate = best_fit(near, low, high, runs, None if len(near) >= FREE_TAU else (prior[1] if prior else tau0))
+    return estimate
+
+
+def best_fit(near, low, high, runs, tau):
+    grid = sorted(candidates(low, high, runs))
+    errors = [model_error(near, b, tau)[0] for b in grid]
+    i = errors.index(min(errors))
+    # golden section between the neighbours of the best grid point
+    a, c = grid[max(i - 1, 0)], grid[min(i + 1, len(grid) - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(100):
+        if c - a <= 1e-20:
+            break
+        x1, x2 = c - ratio * (c - a), a + ratio * (c - a)
+        if model_error(near, x1, tau)[0] < model_error(near, x2, tau)[0]:
+            c = x2
+        else:
+            a = x1
+    return (a + c) / 2
+
+
+def done(runs, estimate, doubt):
+    """Enough runs: the master's fit holds, two taken runs lie within TCQ_FAR a factor e apart, and the
+    estimate is settled to a hundredth of the nearest taken run's distance."""
+    if estimate is None:
+        return False
+    taken = sorted(r["offset"] - estimate for r in runs
+                   if r["captured"] and r["tcq"] is not None and 0 < r["offset"] - estimate <= TCQ_FAR)
+    if len(taken) < 2 or math.log(taken[-1] / taken[0]) < 1.0 or doubt > taken[0] / SETTLED:
+        return False
+    try:
+        fit_master(runs, estimate)
+    except MetaError:
+        return False
+    return True
+
+
+def next_offset(runs, estimate, doubt, step=BRACKET, nearest=NEAREST):
+    """Where to run next, or None when done. Until a run has come near balance the search steps out from the
+    last run; after that it approaches balance from the taken side, a little further than the estimate's doubt."""
+    if estimate is None:
+        low, high = bracket(runs)
+        if math.isfinite(low) and math.isfinite(high):
+            return (low + high) / 2
+        last = runs[-1]
+        size = step * 2 ** sum(1 for r in runs if r not in useful(runs))
+        return last["offset"] - size if last["captured"] else last["offset"] + size
+    if done(runs, estimate, doubt):
+        return None
+    return estimate + max(doubt, nearest)
+
+
+# SLOPE FIT
+def line(xs, ys):
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise MetaError("the fit's offsets are all equal")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    intercept = mean_y - slope * mean_x
+    residual = max(abs(y - intercept - slope * x) for x, y in zip(xs, ys))
+    return slope, intercept, residual
+
+
+def fit_master(runs, balance, far=MASTER_FAR, min_points=MIN_POINTS, min_rise=MIN_RISE,
+               max_residual=MAX_RESIDUAL):
+    """The master's tau from t_m = a - tau ln|offset - balance| over the runs within far of balance. Fails
+    unless min_points runs lie there, t_m rises monotonically toward balance on each side over min_rise tau,
+    and no run leaves the line by more than max_residual tau."""
+    points = []
+    for r in useful(runs):
+        distance = abs(r["offset"] - balance)
+        if distance == 0:
+            raise MetaError("a run lies on the balance point itself")
+        if not math.isfinite(r["t_m"]):
+            raise MetaError("a resolution time is not finite")
+        if distance <= far:
+            points.append((distance, r["t_m"], r["captured"]))
+    if len(points) < min_points:
+        raise MetaError(f"only {len(points)} runs within {far:g} s of balance came near it, fewer than {min_points}")
+    for side in (True, False):
+        ordered = sorted((d, t) for d, t, c in points if c == side)
+        if any(b[1] >= a[1] for a, b in zip(ordered, ordered[1:])):
+            raise MetaError("the resolution time does not rise monotonically toward the balance point")
+    xs = [math.log(d) for d, _, _ in points]
+    near = [r for r in useful(runs) if abs(r["offset"] - balance) <= far]
+    _, intercept, tau, residual = model_error(near, balance)
+    if tau <= 0:
+        raise MetaError("the resolution time does not rise toward the balance point")
+    rise = (max(xs) - min(xs))
+    if residual > max_residual * tau:
+        raise MetaError(f"the resolution time is not linear in ln(offset): residual {residual / tau:.3g} tau "
+                        f"against at most {max_residual:g}")
+    if rise < min_rise:
+        raise MetaError(f"the runs near balance span only {rise:.2f} tau, fewer than {min_rise:g}")
+    return {"tau": tau, "a": intercept, "residual": residual / tau, "points": len(points), "rise": rise}
+
+
+def fit_slave_tcq(runs, balance, tau, far=TCQ_FAR, above=TCQ_ABOVE, below=TCQ_BELOW):
+    """The first slave's clock-to-Q against ln of the distance to balance, over the taken runs within far of it.
+    Two or more are needed, rising monotonically toward balance. T0 is extrapolated from the run nearest
+    balance with the master's tau, so a slope above it would make T0 optimistic and is refused past above; a
+    slope below it is conservative, and refused only past below, where the slave is not following the master.
+    Returns c of clock-to-Q = c - tau ln(distance)."""
+    points = sorted((r["offset"] - balance, r["tcq"]) for r in runs
+                    if r["captured"] and r["tcq"] is not None and 0 < r["offset"] - balance <= far)
+    if len(points) < 2:
+        raise MetaError(f"only {len(points)} taken runs within {far:g} s of balance, fewer than 2")
+    if any(not math.isfinite(t) for _, t in points):
+        raise MetaError("a clock-to-Q value is not finite")
+    if any(b[1] >= a[1] for a, b in zip(points, points[1:])):
+        raise MetaError("clock-to-Q does not rise monotonically toward the balance point")
+    slope, _, _ = line([math.log(d) for d, _ in points], [t for _, t in points])
+    share = -slope / tau - 1
+    if share > above or share < -below:
+        raise MetaError(f"clock-to-Q of the first slave rises {-slope * 1e12:.1f} ps per e-fold of offset, "
+                        f"{share:+.1%} from the master's tau of {tau * 1e12:.1f} ps, outside "
+                        f"{-below:+.0%} to {above:+.0%}")
+    nearest, tcq = points[0]
+    return {"c": tcq + tau * math.log(nearest), "slope": -slope, "points": len(points), "nearest": nearest}
+
+
+def window_t0(c, tau):
+    """Width of data time, both sides of balance, in which the first slave has not crossed half VDD t after
+    the CLK edge: T0 exp(-t / tau), with T0 = 2 exp(c / tau)."""
+    return 2 * math.exp(c / tau)
+
+
+# THE SAMPLE
+class Sample:
+    def __init__(self, spice, cell, vdd):
+        self.spice, self.cell, self.vdd, self.transients = spice, cell, vdd, 0
+        self.spec = CELLS[cell]
+
+    def params(self, **values):
+        for name, value in values.items():
+            self.spice.command(f"alterparam {name}={value!r}")
+        self.spice.command("reset")
+
+    def transient(self, flag, stop):
+        if self.transients == MAX_TRANSIENTS:
+            raise MetaError(f"the sample needs more than {MAX_TRANSIENTS} transients")
+        self.transients += 1
+        if flag:
+            self.spice.command(f"stop when v({flag}) > 0.5")
+        self.spice.command(f"tran {STEP!r} {stop!r}")
+        if flag:
+            self.spice.command("delete all")
+
+    def waves(self, *names):
+        return [self.spice.vector(name) for name in names]
+
+    def pairs(self):
+        time, clock, m, mb, s, sb = self.waves("time", "CLK", *MASTER, *SLAVE)
+        return time, clock, [a - b for a, b in zip(m, mb)], [a - b for a, b in zip(s, sb)]
+
+    # REFERENCE
+    def reference(self):
+        """One transient with each data edge 0.8 ns ahead of its CLK edge: where the master's node pair crosses
+        zero after each data edge, and the delay from CLK to cn, which the balance guess subtracts."""
+        ref = REFERENCE
+        falling = "fall" in self.spec["edges"]
+        self.params(dedge=ref["data"], off=ref["rise"] - ref["data"], clkon=1,
+                    cfall=ref["fall"] if falling else 1.0, dold=0, dnew=1,
+                    dback=ref["back"] if falling else 1.0, hold1=1, hold2=1, release=RELEASE, f1=0.0, f2=self.vdd)
+        self.transient(None, ref["stop"] if falling else ref["fall"])
+        time, clock, dm, _ = self.pairs()
+        cn = self.waves("xdut.cn")[0]
+        clock_at = [at for at, d in crossings(time, clock, self.vdd / 2) if d > 0]
+        cn_at = [at for at, d in crossings(time, cn, self.vdd / 2) if d < 0]
+        if not clock_at or not cn_at:
+            raise MetaError("CLK or cn does not switch in the reference run")
+        guesses = {}
+        for edge, after, until in (("rise", ref["data"], ref["rise"]), ("fall", ref["back"], ref["stop"])):
+            if edge not in self.spec["edges"]:
+                continue
+            sense = 1 if edge == "rise" else -1
+            found = [at for at, d in crossings(time, [sense * v for v in dm], 0.0, after) if d > 0 and at < until]
+            if not found:
+                raise MetaError(f"the master does not take the {edge} of the data in the reference run")
+            # The write stops before cn reaches half VDD: a lag of 0.65 of that delay put the guess within 2 ps
+            # of balance on arden_sync2_1 at typ and slow, both edges (seed 1), against 19 to 26 ps for a lag of 1.
+            guesses[edge] = found[0] - after - LAG * (cn_at[0] - clock_at[0])
+        return guesses, cn_at[0] - clock_at[0]
+
+    # MASTER
+    def master(self, edge, offset):
+        old = 0 if edge == "rise" else 1
+        self.params(dedge=DATA_EDGE, off=offset, clkon=1, cfall=1.0, dold=old, dnew=1 - old, dback=1.0,
+                    hold1=1, hold2=1, release=RELEASE, f1=old * self.vdd, f2=(1 - old) * self.vdd)
+        self.transient("mflag", MAX_STOP)
+        time, clock, dm, ds = self.pairs()
+        result = read_master(time, clock, dm, ds, self.vdd, 1 if edge == "rise" else -1)
+        result["offset"] = offset
+        return result
+
+    def edge(self, edge, guess, tau0, prior=None, report=None):
+        runs, estimate, doubt = [], None, None
+        offset = guess
+        while offset is not None:
+            runs.append(self.master(edge, offset))
+            runs[-1]["near"] = runs[-1]["t_m"] is not None and runs[-1]["t_m"] >= tau0
+            if report:
+                r = runs[-1]
+                report(f"   {edge} offset {offset * 1e12:.6f} ps: {'taken' if r['captured'] else 'kept'}, t_m "
+                       f"{'-' if r['t_m'] is None else '%.2f ps' % (r['t_m'] * 1e12)}, clock-to-Q "
+                       f"{'-' if r['tcq'] is None else '%.2f ps' % (r['tcq'] * 1e12)}")
+            previous, estimate = estimate, locate(runs, tau0, prior)
+            if estimate is not None:
+                nearest = min(abs(r["offset"] - estimate) for r in useful(runs))
+                doubt = abs(estimate - previous) if previous is not None else FIRST_DOUBT * nearest
+            offset = next_offset(runs, estimate, doubt)
+        master = fit_master(runs, estimate)
+        slave = fit_slave_tcq(runs, estimate, master["tau"])
+        return {"balance": estimate, "runs": runs, "master": master, "tcq": slave,
+                "t0": window_t0(slave["c"], master["tau"])}
+
+    # SLAVE
+    def slave_balance(self):
+        """The first slave's balance point with CLK low, and which way tm1 must move when the slave leaves it:
+        with the slave on its balance the second stage already reads one value, and only a late resolution
+        toward the other one has to reach the second master before CLK rises."""
+        data = self.spec["slave"][self.spec["data"]]
+        self.params(clkon=0, dold=data, dnew=data, hold1=1, hold2=0, release=1.0)
+        lo, hi = 0.0, self.vdd
+        found = None
+        for step in (SWEEP_COARSE, SWEEP_FINE):
+            self.spice.command(f"dc vf1 {lo!r} {hi!r} {step!r}")
+            sweep, current, other, second = self.waves("v-sweep", "vf1#branch", SLAVE[1], SECOND)
+            # as in latch_tau.py: the forcing source's current crosses zero upward only at the balance point
+            found = balance_point(sweep, current, other)
+            lo, hi = found[0] - 4 * step, found[0] + 4 * step
+        at = min(range(len(sweep)), key=lambda i: abs(sweep[i] - found[0]))
+        return found, (1 if second[at] < self.vdd / 2 else -1)
+
+    def slave(self, balance, sign):
+        """Divergence of the first slave from its balance point with CLK low, toward the value that tm1 does
+        not hold yet, and the delay from the slave's resolution to tm1's half-VDD crossing, through the open
+        gate."""
+        data = self.spec["slave"][self.spec["data"]]
+        split = sign * SLAVE_SPLIT / 2
+        self.params(clkon=0, dold=data, dnew=data, hold1=1, hold2=1, release=1e-12,
+                    f1=balance[0] + split, f2=balance[1] - split)
+        self.transient("sflag", MAX_STOP)
+        time, s, sb, second = self.waves("time", *SLAVE, SECOND)
+        difference = balance[0] - balance[1]
+        deviation = [a - b - difference for a, b in zip(s, sb)]
+        try:
+            fit = fit_tau(time, deviation, SLAVE_LOW, SLAVE_HIGH)
+        except TauError as err:
+            raise MetaError(f"slave divergence: {err}") from None
+        # The slave counts as resolved when its node pair has moved half of VDD from its balance: its balance
+        # may lie either side of half VDD, so a crossing of s1 alone would not mark the same point in each sample.
+        s_cross = [at for at, d in crossings(time, [sign * v for v in deviation], self.vdd / 2, 2e-12) if d > 0]
+        t_cross = [at for at, d in crossings(time, second, self.vdd / 2, 2e-12) if d == sign]
+        if not s_cross or not t_cross:
+            raise MetaError("the first slave does not move half of VDD, or tm1 does not cross half VDD, "
+                            "in the slave run")
+        fit["follow"] = t_cross[-1] - s_cross[0]
+        return fit
+
+
+def measure(spice, cell, vdd, report=print):
+    """Every figure of one sample, in seconds."""
+    sample = Sample(spice, cell, vdd)
+    balance, sign = sample.slave_balance()
+    slave = sample.slave(balance, sign)
+    guesses, cn = sample.reference()
+    # The second master closes about when cn falls: its setup is the delay from the first slave's resolution
+    # to tm1's crossing, less the delay from CLK to cn. doc/mismatch.rst compares it with a bisection of the
+    # CLK edge.
+    setup = slave["follow"] - cn
+    report(f"slave balance {balance[0]:.5f} V / {balance[1]:.5f} V, tau {slave['tau'] * 1e12:.2f} ps; tm1 "
+           f"{slave['follow'] * 1e12:.1f} ps after s1, CLK to cn {cn * 1e12:.1f} ps, setup {setup * 1e12:.1f} ps")
+    edges, prior = {}, None
+    for edge in sample.spec["edges"]:
+        found = sample.edge(edge, guesses[edge], slave["tau"], prior, report)
+        prior = (found["master"]["a"], found["master"]["tau"])
+        edges[edge] = found
+        report(f"{edge}: guess {guesses[edge] * 1e12:.3f} ps, balance {found['balance'] * 1e12:.6f} ps; master tau "
+               f"{found['master']['tau'] * 1e12:.2f} ps over {found['master']['points']} runs, residual "
+               f"{found['master']['residual']:.4f} tau, {found['master']['rise']:.2f} tau; first slave "
+               f"{found['tcq']['slope'] * 1e12:.2f} ps per e-fold over {found['tcq']['points']} runs; "
+               f"T0 {found['t0']:.4g} s")
+    report(f"transients {sample.transients}")
+    return {"slave": slave, "setup": setup, "edges": edges, "transients": sample.transients}
+
+
+# FIGURES
+FIGURES = ("tau_ps", "tau_master_ps", "tau_slave_ps", "setup_ps", "t0_ps", "fail_fraction", "mtbf_years")
+
+
+def figures(found, f_clk, f_data, with_mtbf=True):
+    """The printed figures of one sample: the worse data edge's, by failure fraction."""
+    slave, setup = found["slave"]["tau"], found["setup"]
+    worst = None
+    for edge, fit in found["edges"].items():
+        fraction = fail_fraction(fit["t0"], fit["master"]["tau"], slave, setup, f_clk)
+        if worst is None or fraction > worst[0]:
+            worst = (fraction, edge, fit)
+    fraction, edge, fit = worst
+    out = {"tau_ps": max(max(f["master"]["tau"] for f in found["edges"].values()), slave) * 1e12,
+           "tau_master_ps": fit["master"]["tau"] * 1e12, "tau_slave_ps": slave * 1e12,
+           "setup_ps": setup * 1e12, "t0_ps": fit["t0"] * 1e12, "fail_fraction": fraction}
+    if with_mtbf:
+        out["mtbf_years"] = mtbf_years(fraction, f_data)
+    return out, edge
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="meta", description="first-stage metastability of one sample")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--f-clk", type=float, default=float(os.environ.get("SIGNOFF_F_CLK", "nan")))
+    parser.add_argument("--f-data", type=float, default=float(os.environ.get("SIGNOFF_F_DATA", "nan")))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    from arden.spice.shared import Shared
+
+    def report(line):
+        print(line, file=sys.stderr, flush=True)
+
+    with_mtbf = args.cell == "arden_sync2_1"
+    names = [n for n in FIGURES if with_mtbf or n != "mtbf_years"]
+    for name, value in (("header", args.header), ("netlist", args.netlist)):
+        if not value or not Path(value).is_file():
+            report(f"meta: FAILED: no {name} file {value!r}")
+            return 1
+    for name, value in (("vdd", args.vdd), ("f_clk", args.f_clk), ("f_data", args.f_data)):
+        if not math.isfinite(value) or value <= 0:
+            report(f"meta: FAILED: {name} is {value}, not a positive number")
+            return 1
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        (out / "deck.sp").write_text(deck(args.header, args.netlist, args.cell, args.vdd))
+        spice = Shared(out / "ngspice.log")
+        spice.load(out / "deck.sp")
+        found = measure(spice, args.cell, args.vdd, report)
+        values, edge = figures(found, args.f_clk, args.f_data, with_mtbf)
+    except SpiceError as err:
+        report(f"meta: FAILED: simulation: {err}")
+        return 1
+    except (MetaError, FailureError) as err:
+        # A measure that cannot be made is printed as failed, so every row on this bench fails.
+        report(f"meta: no fit: {err}")
+        for name in names:
+            print(f"{name} = failed")
+        return 0
+    report(f"worse data edge: {edge}")
+    for name in names:
+        print(f"{name} = {values[name]:.6g}")
+    print(f"transients = {found['transients']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,209 @@
+"""The metastability bench's search, fits and failure arithmetic, on stand-in runs (no ngspice)."""
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import meta  # noqa: E402
+import meta_failure  # noqa: E402
+
+PS = 1e-12
+TAU = 73 * PS
+FOLLOW = 180 * PS
+BALANCE = 329.371 * PS
+A = 1014 * PS + TAU * math.log(1e-16)   # t_m of 1014 ps at 1e-16 s from balance, as arden_sync2_1 at slow
+
+
+# STAND-IN MASTER RUNS
+class Model(meta.Sample):
+    """t_m = A - tau ln|offset - balance| on both sides; the first slave follows FOLLOW later. step quantises
+    the offset as an absolute time would be in ngspice's 6 significant digits."""
+
+    def __init__(self, step=0.0, bend=None, tau=TAU, slave_tau=None):
+        self.transients, self.step, self.bend, self.tau = 0, step, bend, tau
+        self.slave_tau = slave_tau or tau
+
+    def master(self, edge, offset):
+        if self.transients == meta.MAX_TRANSIENTS:
+            raise meta.MetaError("the sample needs more than 12 transients")
+        self.transients += 1
+        at = round(offset / self.step) * self.step if self.step else offset
+        distance = abs(at - BALANCE)
+        if distance == 0:
+            distance = 1e-25
+        t_m = A - self.tau * math.log(distance)
+        if self.bend:
+            t_m = self.bend(distance, t_m)
+        captured = at > BALANCE
+        return {"captured": captured, "offset": offset, "t_m": t_m if t_m > 20 * PS else None,
+                "tcq": t_m + FOLLOW if captured else None, "clock": 0.0, "end": 1e-9}
+
+
+def test_search_finds_the_balance_and_tau():
+    found = Model().edge("rise", BALANCE - 2 * PS, 77 * PS)
+    assert found["balance"] == pytest.approx(BALANCE, abs=1e-17)
+    assert found["master"]["tau"] == pytest.approx(TAU, rel=1e-3)
+    assert found["tcq"]["slope"] == pytest.approx(TAU, rel=1e-3)
+
+
+def test_offsets_below_the_step_fail():
+    # an offset that moves in 10 fs steps cannot come nearer balance than 10 fs: the runs repeat (R8)
+    with pytest.raises(meta.MetaError):
+        Model(step=1e-14).edge("rise", BALANCE - 2 * PS, 77 * PS)
+
+
+def test_a_curve_that_falls_back_fails():
+    # within 1 fs of balance t_m falls back, as a collapsed fit would make it
+    def back(distance, t_m):
+        return t_m if distance > 1e-15 else A - TAU * math.log(1e-15) - (1e-15 / distance)
+    runs = [{"offset": BALANCE + s * d, "captured": s > 0, "t_m": back(d, A - TAU * math.log(d)), "near": True}
+            for s, d in ((1, 1e-12), (1, 1e-13), (-1, 1e-14), (1, 1e-16))]
+    with pytest.raises(meta.MetaError, match="monotonic"):
+        meta.fit_master(runs, BALANCE)
+
+
+def test_a_bending_curve_fails():
+    # t_m bends away from its line at the far end, by 40 ps (0.55 tau)
+    runs = [{"offset": BALANCE + d, "captured": True, "t_m": A - TAU * math.log(d), "near": True}
+            for d in (8e-12, 1e-12, 1e-13, 1e-14)]
+    runs[0]["t_m"] += 40 * PS
+    with pytest.raises(meta.MetaError, match="not linear"):
+        meta.fit_master(runs, BALANCE)
+
+
+def pattern_runs(share):
+    # residuals of exactly +-share tau: the pattern +, -, -, + is orthogonal to a line through four equally
+    # spaced points
+    distances = [1e-12 * math.exp(-k) for k in range(4)]
+    signs = (1, -1, -1, 1)
+    return [{"offset": BALANCE + d, "captured": True, "near": True,
+             "t_m": A - TAU * math.log(d) + s * share * TAU} for d, s in zip(distances, signs)]
+
+
+def test_residual_just_inside_the_limit_passes():
+    fit = meta.fit_master(pattern_runs(0.029), BALANCE)
+    assert fit["residual"] == pytest.approx(0.029, rel=1e-6)
+
+
+def test_residual_just_past_the_limit_fails():
+    with pytest.raises(meta.MetaError, match="not linear"):
+        meta.fit_master(pattern_runs(0.031), BALANCE)
+
+
+def test_fewer_than_three_tau_fails():
+    runs = [{"offset": BALANCE + d, "captured": True, "near": True, "t_m": A - TAU * math.log(d)}
+            for d in (1e-13, 6e-14, 3e-14, 5.5e-15)]
+    assert math.log(1e-13 / 5.5e-15) < 3
+    with pytest.raises(meta.MetaError, match="span only"):
+        meta.fit_master(runs, BALANCE)
+
+
+def tcq_runs(slope):
+    return [{"offset": BALANCE + d, "captured": True, "tcq": 500 * PS - slope * math.log(d / 1e-12)}
+            for d in (1e-12, 1e-13, 1e-14)]
+
+
+@pytest.mark.parametrize("share, ok", [(0.099, True), (0.101, False), (-0.249, True), (-0.251, False)])
+def test_slave_slope_against_the_master_tau(share, ok):
+    runs = tcq_runs(TAU * (1 + share))
+    if ok:
+        assert meta.fit_slave_tcq(runs, BALANCE, TAU)["slope"] == pytest.approx(TAU * (1 + share))
+    else:
+        with pytest.raises(meta.MetaError, match="from the master's tau"):
+            meta.fit_slave_tcq(runs, BALANCE, TAU)
+
+
+def test_one_taken_run_near_balance_fails():
+    with pytest.raises(meta.MetaError, match="fewer than 2"):
+        meta.fit_slave_tcq(tcq_runs(TAU)[:1], BALANCE, TAU)
+
+
+# FIGURES: THE LARGER TAU AND THE WORSE EDGE
+def found(master_rise, master_fall, slave, t0_rise=1e-9, t0_fall=1e-9):
+    return {"slave": {"tau": slave}, "setup": 100 * PS,
+            "edges": {"rise": {"master": {"tau": master_rise}, "t0": t0_rise},
+                      "fall": {"master": {"tau": master_fall}, "t0": t0_fall}}}
+
+
+@pytest.mark.parametrize("master, slave", [(70 * PS, 75 * PS), (75 * PS, 70 * PS)])
+def test_tau_is_the_larger_of_master_and_slave(master, slave):
+    values, _ = meta.figures(found(master, master, slave), 250e6, 25e6)
+    assert values["tau_ps"] == pytest.approx(max(master, slave) / PS)
+
+
+@pytest.mark.parametrize("rise, fall, worse", [(70 * PS, 72 * PS, "fall"), (72 * PS, 70 * PS, "rise")])
+def test_the_worse_edge_is_reported(rise, fall, worse):
+    values, edge = meta.figures(found(rise, fall, 70 * PS), 250e6, 25e6)
+    assert edge == worse
+    assert values["tau_master_ps"] == pytest.approx(max(rise, fall) / PS)
+
+
+@pytest.mark.parametrize("t0_rise, t0_fall, worse", [(1e-9, 3e-9, "fall"), (3e-9, 1e-9, "rise")])
+def test_the_worse_window_is_reported(t0_rise, t0_fall, worse):
+    values, edge = meta.figures(found(70 * PS, 70 * PS, 70 * PS, t0_rise, t0_fall), 250e6, 25e6)
+    assert edge == worse and values["t0_ps"] == pytest.approx(3e-9 / PS)
+
+
+# WAVEFORMS
+def test_unequal_waveforms_fail():
+    with pytest.raises(meta.MetaError, match="missing or of unequal length"):
+        meta.read_master([0, 1e-9], [0, 1.2], [0.0], [0, 0], 1.2, 1)
+
+
+def test_an_unresolved_run_fails():
+    time = [0, 1e-10, 2e-10, 3e-10]
+    clock = [0, 0, 1.2, 1.2]
+    with pytest.raises(meta.MetaError, match="not resolved"):
+        meta.read_master(time, clock, [-1.2, -1.2, 0.01, 0.02], [-1.2, -1.2, -1.1, -1.0], 1.2, 1)
+
+
+def test_a_taken_run_reads_clock_to_q():
+    time = [0, 1e-10, 2e-10, 3e-10, 4e-10, 5e-10]
+    clock = [0, 0, 1.2, 1.2, 1.2, 1.2]
+    master = [-1.2, -1.2, 0.2, 1.0, 1.2, 1.2]
+    slave = [-1.2, -1.2, -1.2, 0.0, 1.2, 1.2]
+    r = meta.read_master(time, clock, master, slave, 1.2, 1)
+    assert r["captured"] and r["tcq"] == pytest.approx(3.5e-10 - 1.5e-10)
+
+
+# FAILURE FRACTION AND MTBF, BY HAND
+def test_fail_fraction_by_hand():
+    # T0 2 ns, f_clk 250 MHz: t_high 2 ns on the master's 40 ps, 2 - 0.1 ns on the slave's 50 ps
+    expected = 2e-9 * 250e6 * math.exp(-2000 / 40 - 1900 / 50)
+    assert meta_failure.fail_fraction(2e-9, 40 * PS, 50 * PS, 100 * PS, 250e6) == pytest.approx(expected, rel=1e-12)
+    # the two taus swapped give another figure: each tau belongs to its own phase
+    swapped = meta_failure.fail_fraction(2e-9, 50 * PS, 40 * PS, 100 * PS, 250e6)
+    assert swapped / expected == pytest.approx(math.exp(2000 / 40 + 1900 / 50 - 2000 / 50 - 1900 / 40))
+
+
+def test_mtbf_at_the_limit():
+    # 1.58e-21 per transition at 25 MHz is 8e5 years, the slice's row
+    assert meta_failure.mtbf_years(1.58e-21, 25e6) == pytest.approx(8.02e5, rel=2e-3)
+
+
+def test_a_setup_longer_than_the_low_phase_fails():
+    with pytest.raises(meta_failure.FailureError, match="no time"):
+        meta_failure.fail_fraction(1e-9, 40 * PS, 40 * PS, 2.1e-9, 250e6)
+
+
+def test_garbled_and_missing_figures_fail(tmp_path):
+    with pytest.raises(meta_failure.FailureError, match="no figures file"):
+        meta_failure.read_figures(tmp_path / "none.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text("t0_ps = 12x\ntau_master_ps = 70\n")
+    with pytest.raises(meta_failure.FailureError, match="not a number"):
+        meta_failure.read_figures(bad)
+    short = tmp_path / "short.txt"
+    short.write_text("t0_ps = 12\ntau_master_ps = 70\n")
+    with pytest.raises(meta_failure.FailureError, match="lacks"):
+        meta_failure.read_figures(short)
+
+
+def test_the_command_fails_without_its_inputs(tmp_path, capsys):
+    assert meta.main(["arden_sync2_1", "--header", str(tmp_path / "none.spice"), "--netlist",
+                      str(tmp_path / "none.spice"), "--vdd", "1.2", "--f-clk", "250e6", "--f-data", "25e6",
+                      "--out", str(tmp_path)]) == 1
