@@ -5,10 +5,10 @@ sections and the sample's seed) and $SIGNOFF_NETLIST (the extracted cell) into o
 transient of the sample sees the same devices, and changes only parameters between transients.
 
 For each data edge it finds the first master's balance offset (the CLK edge's delay after the data edge at which
-the master is left on its separatrix), fits clock-to-Q of the first slave against ln of the distance to balance,
-and takes the master's tau and the window T0 from the fit. The first slave's tau comes from its divergence from
-its own balance point with CLK low, and the second stage's setup from the same transient. meta_failure.py turns
-these into the failure fraction and the MTBF.
+the master is left on its separatrix) from the master's resolution times, takes the master's tau from their
+fit against ln of the distance to balance, and the window T0 from clock-to-Q of the first slave in the taken
+runs. The first slave's tau comes from its divergence from its own balance point with CLK low, and the second
+stage's setup from the same transient. meta_failure.py turns these into the failure fraction and the MTBF.
 """
 import argparse
 import math
@@ -180,14 +180,6 @@ def read_master(time, clock, master, slave, vdd, sense):
     if out:
         result["t_m"] = out[-1] - clock_at
     return result
-
-
-def write_zero(time, master, sense, after):
-    """When the master's node pair first crosses zero toward the new bit after the data edge."""
-    found = [at for at, direction in crossings(time, [sense * v for v in master], 0.0, after) if direction > 0]
-    if not found:
-        raise MetaError("the master never crosses toward the new bit in the reference run")
-    return found[0]
 
 
 # BALANCE MODEL
