@@ -149,6 +149,8 @@ def read_master(time, clock, master, slave, vdd, sense):
     n = len(time)
     if not (n >= 2 and len(clock) == n and len(master) == n and len(slave) == n):
         raise MetaError("a master run's waveforms are missing or of unequal length")
+    if not all(math.isfinite(v) for wave in (time, clock, master, slave) for v in wave):
+        raise MetaError("a master run's waveform holds a value that is not finite")
     up = crossings(time, clock, vdd / 2)
     rises = [at for at, direction in up if direction > 0]
     if len(rises) != 1:

@@ -102,6 +102,24 @@ def test_fewer_than_three_tau_fails():
         meta.fit_master(runs, BALANCE)
 
 
+def test_just_over_three_tau_passes():
+    runs = [{"offset": BALANCE + d, "captured": True, "near": True, "t_m": A - TAU * math.log(d)}
+            for d in (1e-13, 6e-14, 3e-14, 4.9e-15)]
+    assert math.log(1e-13 / 4.9e-15) > 3
+    assert meta.fit_master(runs, BALANCE)["rise"] > 3
+
+
+@pytest.mark.parametrize("count, ok", [(4, True), (3, False)])
+def test_four_runs_near_balance_are_needed(count, ok):
+    runs = [{"offset": BALANCE + d, "captured": True, "near": True, "t_m": A - TAU * math.log(d)}
+            for d in (1e-12, 1e-13, 1e-14, 1e-15)[:count]]
+    if ok:
+        assert meta.fit_master(runs, BALANCE)["points"] == 4
+    else:
+        with pytest.raises(meta.MetaError, match="fewer than 4"):
+            meta.fit_master(runs, BALANCE)
+
+
 def tcq_runs(slope):
     return [{"offset": BALANCE + d, "captured": True, "tcq": 500 * PS - slope * math.log(d / 1e-12)}
             for d in (1e-12, 1e-13, 1e-14)]
@@ -152,6 +170,13 @@ def test_the_worse_window_is_reported(t0_rise, t0_fall, worse):
 def test_unequal_waveforms_fail():
     with pytest.raises(meta.MetaError, match="missing or of unequal length"):
         meta.read_master([0, 1e-9], [0, 1.2], [0.0], [0, 0], 1.2, 1)
+
+
+def test_a_garbled_waveform_fails():
+    time = [0, 1e-10, 2e-10, 3e-10]
+    clock = [0, 0, 1.2, 1.2]
+    with pytest.raises(meta.MetaError, match="not finite"):
+        meta.read_master(time, clock, [-1.2, -1.2, float("nan"), 1.2], [-1.2, -1.2, 1.2, 1.2], 1.2, 1)
 
 
 def test_an_unresolved_run_fails():
