@@ -30,14 +30,19 @@ DATA_EDGE = 0.1e-9          # middle of the data (or RESET_B) edge
 CLOCK_RAMP = 100e-12        # 0 to 100 %, 60 ps from 20 to 80 %
 DATA_RAMP = 100e-12
 RELEASE = 20e-12            # the first slave is held at its old value until here
-STEP = 5e-12                # transient step and largest step
+STEP = 5e-12                # largest transient step; a sample uses at most a sixteenth of its slave's tau
+STEP_SHARE = 1 / 16
 RELTOL = 1e-4
 RESOLVED = 0.8              # a latch is resolved when its nodes differ by this share of VDD
 MAX_STOP = 5e-9             # the longest transient
-MAX_TRANSIENTS = 12         # in one sample: the slave, the reference and every edge's runs
+MAX_TRANSIENTS = 12         # in one sample: the slave and reference run, and every edge's runs
 
-# REFERENCE RUN: both data edges well ahead of their CLK edges
+# SLAVE AND REFERENCE RUN: the slave diverges until SLAVE_PHASE, then each data edge comes well ahead of its
+# CLK edge (times after SLAVE_PHASE)
+SLAVE_PHASE = 1.5e-9        # about 20 slave taus at slow
 REFERENCE = {"data": 0.1e-9, "rise": 0.9e-9, "fall": 1.5e-9, "back": 1.7e-9, "stop": 2.3e-9}
+RESET_PULSE = 0.8e-9        # reset synchroniser: RESET_B low this long before the release (0.3 ns left the
+                            # master of arden_rstsync_1 half cleared at slow)
 
 # BALANCE SEARCH
 BRACKET = 4e-12             # first step from the guessed balance
@@ -117,9 +122,6 @@ def deck(header, netlist, cell, vdd):
         # STOP FLAGS: the master run ends once master and slave agree and are resolved
         f"bmaster mflag 0 v = '(time > dedge+off+guard) * (abs(v({m})-v({mb})) > {RESOLVED}*vdd)"
         f" * (abs(v({s})-v({sb})) > {RESOLVED}*vdd) * ((v({m})-v({mb}))*(v({s})-v({sb})) > 0)'",
-        # the slave run ends once the slave has resolved and the second master's node has followed it
-        f"bslave sflag 0 v = '(time > release+5p) * (abs(v({s})-v({sb})) > {RESOLVED}*vdd)"
-        f" * ((v({s})-v({sb}))*(v({SECOND})-vdd/2) > 0) * (abs(v({SECOND})-vdd/2) > {RESOLVED / 2}*vdd)'",
         f".option reltol={RELTOL:g}",
         ".end",
     ]
@@ -304,14 +306,19 @@ def best_fit(near, low, high, runs, tau):
     return (a + c) / 2
 
 
+def settled_taken(runs, estimate, doubt):
+    """Distances of the taken runs within TCQ_FAR of balance that lie at least SETTLED times the estimate's
+    last change from it, so that their distance is known to a tenth or better."""
+    return sorted(r["offset"] - estimate for r in runs if r["captured"] and r["tcq"] is not None
+                  and SETTLED * doubt <= r["offset"] - estimate <= TCQ_FAR)
+
+
 def done(runs, estimate, doubt):
-    """Enough runs: the master's fit holds, two taken runs lie within TCQ_FAR a factor e apart, and the
-    estimate is settled to a hundredth of the nearest taken run's distance."""
+    """Enough runs: the master's fit holds, and two settled taken runs lie within TCQ_FAR a factor e apart."""
     if estimate is None:
         return False
-    taken = sorted(r["offset"] - estimate for r in runs
-                   if r["captured"] and r["tcq"] is not None and 0 < r["offset"] - estimate <= TCQ_FAR)
-    if len(taken) < 2 or math.log(taken[-1] / taken[0]) < 1.0 or doubt > taken[0] / SETTLED:
+    taken = settled_taken(runs, estimate, doubt)
+    if len(taken) < 2 or math.log(taken[-1] / taken[0]) < 1.0:
         return False
     try:
         fit_master(runs, estimate)
@@ -322,7 +329,9 @@ def done(runs, estimate, doubt):
 
 def next_offset(runs, estimate, doubt, step=BRACKET, nearest=NEAREST):
     """Where to run next, or None when done. Until a run has come near balance the search steps out from the
-    last run; after that it approaches balance from the taken side, a little further than the estimate's doubt."""
+    last run. After that it approaches balance from the taken side, a little further than the estimate's last
+    change; once that change allows, it places a taken run a factor e squared from the settled ones instead,
+    inside TCQ_FAR, so that no two runs repeat a distance."""
     if estimate is None:
         low, high = bracket(runs)
         if math.isfinite(low) and math.isfinite(high):
@@ -332,6 +341,16 @@ def next_offset(runs, estimate, doubt, step=BRACKET, nearest=NEAREST):
         return last["offset"] - size if last["captured"] else last["offset"] + size
     if done(runs, estimate, doubt):
         return None
+    floor = max(SETTLED * doubt, nearest)
+    taken = settled_taken(runs, estimate, doubt)
+    if floor * math.e ** 2 <= TCQ_FAR:
+        if not taken:
+            return estimate + TCQ_FAR / 2
+        closer, farther = taken[0] / math.e ** 2, taken[-1] * math.e ** 2
+        if closer >= floor:
+            return estimate + closer
+        if farther <= TCQ_FAR:
+            return estimate + farther
     return estimate + max(doubt, nearest)
 
 
@@ -415,6 +434,7 @@ def window_t0(c, tau):
 class Sample:
     def __init__(self, spice, cell, vdd):
         self.spice, self.cell, self.vdd, self.transients = spice, cell, vdd, 0
+        self.step = STEP
         self.spec = CELLS[cell]
 
     def params(self, **values):
@@ -428,7 +448,7 @@ class Sample:
         self.transients += 1
         if flag:
             self.spice.command(f"stop when v({flag}) > 0.5")
-        self.spice.command(f"tran {STEP!r} {stop!r}")
+        self.spice.command(f"tran {self.step!r} {stop!r}")
         if flag:
             self.spice.command("delete all")
 
@@ -438,35 +458,6 @@ class Sample:
     def pairs(self):
         time, clock, m, mb, s, sb = self.waves("time", "CLK", *MASTER, *SLAVE)
         return time, clock, [a - b for a, b in zip(m, mb)], [a - b for a, b in zip(s, sb)]
-
-    # REFERENCE
-    def reference(self):
-        """One transient with each data edge 0.8 ns ahead of its CLK edge: where the master's node pair crosses
-        zero after each data edge, and the delay from CLK to cn, which the balance guess subtracts."""
-        ref = REFERENCE
-        falling = "fall" in self.spec["edges"]
-        self.params(dedge=ref["data"], off=ref["rise"] - ref["data"], clkon=1,
-                    cfall=ref["fall"] if falling else 1.0, dold=0, dnew=1,
-                    dback=ref["back"] if falling else 1.0, hold1=1, hold2=1, release=RELEASE, f1=0.0, f2=self.vdd)
-        self.transient(None, ref["stop"] if falling else ref["fall"])
-        time, clock, dm, _ = self.pairs()
-        cn = self.waves("xdut.cn")[0]
-        clock_at = [at for at, d in crossings(time, clock, self.vdd / 2) if d > 0]
-        cn_at = [at for at, d in crossings(time, cn, self.vdd / 2) if d < 0]
-        if not clock_at or not cn_at:
-            raise MetaError("CLK or cn does not switch in the reference run")
-        guesses = {}
-        for edge, after, until in (("rise", ref["data"], ref["rise"]), ("fall", ref["back"], ref["stop"])):
-            if edge not in self.spec["edges"]:
-                continue
-            sense = 1 if edge == "rise" else -1
-            found = [at for at, d in crossings(time, [sense * v for v in dm], 0.0, after) if d > 0 and at < until]
-            if not found:
-                raise MetaError(f"the master does not take the {edge} of the data in the reference run")
-            # The write stops before cn reaches half VDD: a lag of 0.65 of that delay put the guess within 2 ps
-            # of balance on arden_sync2_1 at typ and slow, both edges (seed 1), against 19 to 26 ps for a lag of 1.
-            guesses[edge] = found[0] - after - LAG * (cn_at[0] - clock_at[0])
-        return guesses, cn_at[0] - clock_at[0]
 
     # MASTER
     def master(self, edge, offset):
@@ -496,7 +487,8 @@ class Sample:
                 doubt = abs(estimate - previous) if previous is not None else FIRST_DOUBT * nearest
             offset = next_offset(runs, estimate, doubt)
         master = fit_master(runs, estimate)
-        slave = fit_slave_tcq(runs, estimate, master["tau"])
+        settled = [r for r in runs if not r["captured"] or r["offset"] - estimate >= SETTLED * doubt]
+        slave = fit_slave_tcq(settled, estimate, master["tau"])
         return {"balance": estimate, "runs": runs, "master": master, "tcq": slave,
                 "t0": window_t0(slave["c"], master["tau"])}
 
@@ -519,29 +511,68 @@ class Sample:
         return found, (1 if second[at] < self.vdd / 2 else -1)
 
     def slave(self, balance, sign):
-        """Divergence of the first slave from its balance point with CLK low, toward the value that tm1 does
-        not hold yet, and the delay from the slave's resolution to tm1's half-VDD crossing, through the open
-        gate."""
+        """One transient in two parts. Until SLAVE_PHASE, CLK is low and the first slave diverges from its
+        balance point toward the value that tm1 does not hold yet: its tau, and the delay from its resolution
+        to tm1's half-VDD crossing through the open gate. Then the reference: each data edge (for the reset
+        synchroniser, the release after a short reset) 0.8 ns ahead of its CLK edge, which gives where the
+        master's node pair crosses zero after each data edge and the delay from CLK to cn."""
         data = self.spec["slave"][self.spec["data"]]
         split = sign * SLAVE_SPLIT / 2
-        self.params(clkon=0, dold=data, dnew=data, hold1=1, hold2=1, release=1e-12,
-                    f1=balance[0] + split, f2=balance[1] - split)
-        self.transient("sflag", MAX_STOP)
-        time, s, sb, second = self.waves("time", *SLAVE, SECOND)
+        ref = {name: SLAVE_PHASE + at for name, at in REFERENCE.items()}
+        if data == 0:
+            # data rises into the master, CLK takes it, CLK falls and data falls into the master
+            rising, falling = ref["data"], ref["back"]
+            edges = dict(dedge=ref["data"], dback=ref["back"], cfall=ref["fall"], stop=ref["stop"])
+        else:
+            # the data pin is RESET_B: a reset pulse, then the release that the master takes
+            rising, falling = ref["data"] + RESET_PULSE, None
+            edges = dict(dedge=ref["data"], dback=rising, cfall=1.0, stop=rising + ref["fall"] - ref["data"])
+        self.params(clkon=1, off=rising + ref["rise"] - ref["data"] - edges["dedge"], dedge=edges["dedge"],
+                    cfall=edges["cfall"], dold=data, dnew=1 - data, dback=edges["dback"], hold1=1, hold2=1,
+                    release=1e-12, f1=balance[0] + split, f2=balance[1] - split)
+        self.transient(None, edges["stop"])
+        time, clock, dm, _ = self.pairs()
+        s, sb, second, cn = self.waves(*SLAVE, SECOND, "xdut.cn")
+
+        # SLAVE PART
+        part = [i for i, t in enumerate(time) if t <= SLAVE_PHASE]
+        t_slave = [time[i] for i in part]
         difference = balance[0] - balance[1]
-        deviation = [a - b - difference for a, b in zip(s, sb)]
+        deviation = [s[i] - sb[i] - difference for i in part]
         try:
-            fit = fit_tau(time, deviation, SLAVE_LOW, SLAVE_HIGH)
+            fit = fit_tau(t_slave, deviation, SLAVE_LOW, SLAVE_HIGH)
         except TauError as err:
             raise MetaError(f"slave divergence: {err}") from None
         # The slave counts as resolved when its node pair has moved half of VDD from its balance: its balance
         # may lie either side of half VDD, so a crossing of s1 alone would not mark the same point in each sample.
-        s_cross = [at for at, d in crossings(time, [sign * v for v in deviation], self.vdd / 2, 2e-12) if d > 0]
-        t_cross = [at for at, d in crossings(time, second, self.vdd / 2, 2e-12) if d == sign]
+        s_cross = [at for at, d in crossings(t_slave, [sign * v for v in deviation], self.vdd / 2, 2e-12) if d > 0]
+        t_cross = [at for at, d in crossings(t_slave, [second[i] for i in part], self.vdd / 2, 2e-12) if d == sign]
         if not s_cross or not t_cross:
-            raise MetaError("the first slave does not move half of VDD, or tm1 does not cross half VDD, "
-                            "in the slave run")
+            raise MetaError(f"the first slave does not move half of VDD, or tm1 does not cross half VDD, in the "
+                            f"{SLAVE_PHASE * 1e9:g} ns before the reference")
         fit["follow"] = t_cross[-1] - s_cross[0]
+
+        # REFERENCE PART
+        clock_at = [at for at, d in crossings(time, clock, self.vdd / 2, SLAVE_PHASE) if d > 0]
+        cn_at = [at for at, d in crossings(time, cn, self.vdd / 2, SLAVE_PHASE) if d < 0]
+        if not clock_at or not cn_at:
+            raise MetaError("CLK or cn does not switch in the reference")
+        delay = cn_at[0] - clock_at[0]
+        guesses = {}
+        for edge, after in (("rise", rising), ("fall", falling)):
+            if edge not in self.spec["edges"]:
+                continue
+            sense = 1 if edge == "rise" else -1
+            before = next(sense * v for t, v in zip(time, dm) if t >= after - DATA_RAMP / 2)
+            if before > -RESOLVED * self.vdd:
+                raise MetaError(f"the master does not hold the old bit before the data {edge} in the reference")
+            found = [at for at, d in crossings(time, [sense * v for v in dm], 0.0, after) if d > 0]
+            if not found:
+                raise MetaError(f"the master does not take the {edge} of the data in the reference")
+            # The write stops before cn reaches half VDD: a lag of 0.65 of that delay put the guess within 2 ps
+            # of balance on arden_sync2_1 at typ and slow, both edges (seed 1), against 19 to 26 ps for a lag of 1.
+            guesses[edge] = found[0] - after - LAG * delay
+        fit["guesses"], fit["cn"] = guesses, delay
         return fit
 
 
@@ -550,11 +581,17 @@ def measure(spice, cell, vdd, report=print):
     sample = Sample(spice, cell, vdd)
     balance, sign = sample.slave_balance()
     slave = sample.slave(balance, sign)
-    guesses, cn = sample.reference()
-    # The second master closes about when cn falls: its setup is the delay from the first slave's resolution
-    # to tm1's crossing, less the delay from CLK to cn. doc/mismatch.rst compares it with a bisection of the
-    # CLK edge.
-    setup = slave["follow"] - cn
+    guesses, cn = slave["guesses"], slave["cn"]
+    # At the typical corner a 5 ps step left t_m 1.5 ps (3.8 % of tau) off its line within 1e-14 s of balance;
+    # 2.5 ps left 0.15 %. The slave's tau sets the step for the rest of the sample.
+    sample.step = min(STEP, STEP_SHARE * slave["tau"])
+    # The second stage's setup is taken as the delay from the first slave's resolution to tm1's crossing: the
+    # second master must have passed the new value to tm1 by the CLK edge. That leaves out the gate's closing
+    # delay after CLK, which helps, and the loop's settling after tm1 crosses, which hurts; a bisection of the
+    # CLK edge (benches/meta_setup.py, seed 1) found the first the larger in each cell and corner, so the
+    # figure errs long (doc/mismatch.rst). The delay less CLK to cn, tried first, read 39 ps short for
+    # arden_rstsync_1 at typ.
+    setup = slave["follow"]
     report(f"slave balance {balance[0]:.5f} V / {balance[1]:.5f} V, tau {slave['tau'] * 1e12:.2f} ps; tm1 "
            f"{slave['follow'] * 1e12:.1f} ps after s1, CLK to cn {cn * 1e12:.1f} ps, setup {setup * 1e12:.1f} ps")
     edges, prior = {}, None

@@ -1,4 +1,4 @@
-"""Second method for the second stage's setup that benches/meta.py derives (slave run less CLK to cn).
+"""Second method for the second stage's setup that benches/meta.py derives (tm1's delay after the first slave).
 
 One sample: the first slave leaves its balance point with CLK low as in the slave run of benches/meta.py,
 and CLK rises x after the slave has moved half of VDD from balance. The second master has taken the slave's
@@ -33,8 +33,7 @@ def main(argv=None):
     balance, sign = sample.slave_balance()
     slave = sample.slave(balance, sign)
     time, s, sb = sample.waves("time", *meta.SLAVE)
-    guesses, cn = sample.reference()
-    derived = slave["follow"] - cn
+    derived = slave["follow"]
     difference = balance[0] - balance[1]
     deviation = [sign * (a - b - difference) for a, b in zip(s, sb)]
     resolved = [at for at, d in meta.crossings(time, deviation, vdd / 2, 2e-12) if d > 0][0]
@@ -43,7 +42,7 @@ def main(argv=None):
 
     def taken(x):
         edge = resolved + x
-        sample.params(clkon=1, off=edge - meta.DATA_EDGE, cfall=1.0, dold=data, dnew=data, dback=1.0,
+        sample.params(clkon=1, dedge=meta.DATA_EDGE, off=edge - meta.DATA_EDGE, cfall=1.0, dold=data, dnew=data, dback=1.0,
                       hold1=1, hold2=1, release=1e-12, f1=balance[0] + split, f2=balance[1] - split)
         sample.transient(None, edge + 700e-12)
         tm1 = sample.waves(meta.SECOND)[0]
@@ -60,7 +59,7 @@ def main(argv=None):
         else:
             low = middle
     print(f"{cell}: setup by bisection {high * 1e12:.1f} ps, as meta.py derives it {derived * 1e12:.1f} ps "
-          f"(tm1 {slave['follow'] * 1e12:.1f} ps after the slave, CLK to cn {cn * 1e12:.1f} ps)")
+          f"(tm1 {slave['follow'] * 1e12:.1f} ps after the slave, CLK to cn {slave['cn'] * 1e12:.1f} ps)")
     return 0
 
 
