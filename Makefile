@@ -200,7 +200,9 @@ pending:
 
 # MONTE CARLO, 200 SAMPLES
 # the benches of the spec rows through signoff sim, at the corners their rows name; tables to build/mc200
-# (the clock-to-Q spread at typ, the metastability benches at typ and slow)
+# (the clock-to-Q spread at typ, the metastability benches at typ and slow). A row that fails makes signoff sim
+# exit 1 and is kept in the tables; any other exit stops the target. Histograms of clock-to-Q and tau go beside
+# the tables as text and SVG.
 MC200 := build/mc200
 .PHONY: mc200
 mc200: views
@@ -210,13 +212,36 @@ mc200: views
 	    > $(MC200)/$$bench.txt || exit 1; \
 	  cp build/signoff/arden.sim.$$bench/spec/table.md $(MC200)/$$bench.table.md; \
 	  cp build/signoff/arden.sim.$$bench/spec/values.csv $(MC200)/$$bench.values.csv; \
+	  $(PY) benches/mc_hist.py build/signoff/arden.sim.$$bench/spec/$$bench tcq_ps --bin 2 \
+	    --svg $(MC200)/$$bench.tcq.svg > $(MC200)/$$bench.tcq.txt || exit 1; \
 	done
 	for bench in sync_meta rstsync_meta; do for corner in typ_1p20V_25C slow_1p08V_125C; do \
 	  $(TIME) mc200-$$bench-$$corner -- signoff sim signoff/arden.toml $$bench --corner $$corner --samples 200 \
-	    --out build/signoff/mc200.$$bench.$$corner > $(MC200)/$$bench.$$corner.txt || exit 1; \
+	    --out build/signoff/mc200.$$bench.$$corner > $(MC200)/$$bench.$$corner.txt; status=$$?; \
+	  [ $$status -le 1 ] || exit 1; \
 	  cp build/signoff/mc200.$$bench.$$corner/spec/table.md $(MC200)/$$bench.$$corner.table.md; \
 	  cp build/signoff/mc200.$$bench.$$corner/spec/values.csv $(MC200)/$$bench.$$corner.values.csv; \
+	  $(PY) benches/mc_hist.py build/signoff/mc200.$$bench.$$corner/spec/$$bench tau_ps --bin 1 \
+	    --svg $(MC200)/$$bench.$$corner.tau.svg > $(MC200)/$$bench.$$corner.tau.txt || exit 1; \
 	done; done
+
+# METASTABILITY BESIDE TWO KIT FLIP-FLOPS
+# 20 samples of each metastability bench through signoff sim, then the same bench with the same sample headers on
+# the kit chains; tables to build/meta_kit. signoff sim exits 1 where a row fails, which is kept.
+META_KIT := build/meta_kit
+.PHONY: meta-kit
+meta-kit: views chains
+	mkdir -p $(META_KIT)
+	for pair in sync_meta:arden_sync2_1:sg13g2_dfrbpq_1_chain2 rstsync_meta:arden_rstsync_1:sg13g2_dfrbpq_1_chain2_tied; do \
+	  set -- $$(echo $$pair | tr : ' '); \
+	  for corner in typ_1p20V_25C:1.2 slow_1p08V_125C:1.08; do \
+	    name=$${corner%%:*}; vdd=$${corner##*:}; \
+	    signoff sim signoff/arden.toml $$1 --corner $$name --samples 20 --out build/signoff/meta20.$$1.$$name \
+	      > $(META_KIT)/$$1.$$name.sim.txt; status=$$?; [ $$status -le 1 ] || exit 1; \
+	    $(TIME) meta-kit-$$1-$$name -- $(PY) benches/meta_kit.py build/signoff/meta20.$$1.$$name/spec/$$1 $$2 $$3 $$vdd \
+	      --out $(META_KIT)/runs.$$name > $(META_KIT)/$$1.$$name.txt || exit 1; \
+	  done; \
+	done
 
 test: views pytest loop-budget margin-check pin-current signoff pending
 

@@ -67,13 +67,21 @@ SWEEP_COARSE = 5e-3
 SWEEP_FINE = 0.1e-3
 SLAVE_LOW, SLAVE_HIGH = 10e-3, 200e-3
 
+# CELLS AND THEIR NODES
+# master and slave: the first stage's node pairs, the first node following the data; second: the second stage's
+# node that follows the first slave through its open gate; cn: the inverted clock that closes the first master.
+# The kit's two sg13g2_dfrbpq_1 in series stand beside the synchronisers for the comparison in doc/mismatch.rst.
+ARDEN = {"master": ("xdut.m1", "xdut.m1b"), "slave": ("xdut.s1", "xdut.s1b"), "second": "xdut.tm1", "cn": "xdut.cn"}
+KIT = {"master": ("xdut.xfirst.net4", "xdut.xfirst.net6"), "slave": ("xdut.xfirst.net5", "xdut.xfirst.net2"),
+       "second": "xdut.xsecond.net4", "cn": "xdut.xfirst.clkneg"}
+SYNC = {"data": "D", "held": {"RESET_B": 1}, "edges": ("rise", "fall"), "slave": {"D": 0, "RESET_B": 1}}
+RSTSYNC = {"data": "RESET_B", "held": {}, "edges": ("rise",), "slave": {"RESET_B": 1}}
 CELLS = {
-    "arden_sync2_1": {"data": "D", "held": {"RESET_B": 1}, "edges": ("rise", "fall"), "slave": {"D": 0, "RESET_B": 1}},
-    "arden_rstsync_1": {"data": "RESET_B", "held": {}, "edges": ("rise",), "slave": {"RESET_B": 1}},
+    "arden_sync2_1": dict(SYNC, nodes=ARDEN),
+    "arden_rstsync_1": dict(RSTSYNC, nodes=ARDEN),
+    "sg13g2_dfrbpq_1_chain2": dict(SYNC, nodes=KIT),
+    "sg13g2_dfrbpq_1_chain2_tied": dict(RSTSYNC, nodes=KIT),
 }
-MASTER = ("xdut.m1", "xdut.m1b")
-SLAVE = ("xdut.s1", "xdut.s1b")
-SECOND = "xdut.tm1"
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -90,8 +98,8 @@ def deck(header, netlist, cell, vdd):
     for port in ports:
         if port not in SUPPLIES + ("CLK", "Q", data) + tuple(spec["held"]):
             raise MetaError(f"port {port} of {cell} has no source in the bench")
-    m, mb = MASTER
-    s, sb = SLAVE
+    m, mb = spec["nodes"]["master"]
+    s, sb = spec["nodes"]["slave"]
     lines = [
         f"* {cell} metastability of the first stage",
         f".include {Path(header).resolve()}",
@@ -430,12 +438,38 @@ def window_t0(c, tau):
     return 2 * math.exp(c / tau)
 
 
+# SECOND STAGE
+def follow(time, deviation, second, vdd, sign):
+    """Delay from the first slave's resolution to tm1's half-VDD crossing in the slave run. The slave counts as
+    resolved when its node pair has moved half of VDD from its balance: its balance may lie either side of half
+    VDD, so a crossing of s1 alone would not mark the same point in each sample. sign is the way the slave
+    leaves balance, and tm1 follows it the same way."""
+    if not (len(time) == len(deviation) == len(second) and len(time) >= 2):
+        raise MetaError("the slave run's waveforms are missing or of unequal length")
+    s_cross = [at for at, d in crossings(time, [sign * v for v in deviation], vdd / 2, 2e-12) if d > 0]
+    if not s_cross:
+        raise MetaError(f"the first slave does not move half of VDD in the {time[-1] * 1e9:.3g} ns of its run")
+    t_cross = [at for at, d in crossings(time, second, vdd / 2, 2e-12) if d == sign]
+    if t_cross:
+        # tm1 may cross before the slave has resolved, where it sits near half VDD itself (seed 26 of
+        # arden_rstsync_1 at slow, 222 ps before); the setup is then taken as zero, not as a gain for the slave
+        return max(t_cross[-1] - s_cross[0], 0.0)
+    if sign * (second[0] - vdd / 2) > 0 and sign * (second[-1] - vdd / 2) > 0:
+        # tm1 sits so near half VDD at the balance point that the 0.5 mV split already puts it on the new
+        # side: the second stage reads the new value as soon as the slave leaves balance (seed 34 of
+        # arden_sync2_1 at typ)
+        return 0.0
+    raise MetaError(f"tm1 does not cross half VDD in the {time[-1] * 1e9:.3g} ns of the slave run")
+
+
 # THE SAMPLE
 class Sample:
     def __init__(self, spice, cell, vdd):
         self.spice, self.cell, self.vdd, self.transients = spice, cell, vdd, 0
         self.step = STEP
         self.spec = CELLS[cell]
+        self.nodes = self.spec["nodes"]
+        self.max_transients = MAX_TRANSIENTS
 
     def params(self, **values):
         for name, value in values.items():
@@ -443,8 +477,8 @@ class Sample:
         self.spice.command("reset")
 
     def transient(self, flag, stop):
-        if self.transients == MAX_TRANSIENTS:
-            raise MetaError(f"the sample needs more than {MAX_TRANSIENTS} transients")
+        if self.transients == self.max_transients:
+            raise MetaError(f"the sample needs more than {self.max_transients} transients")
         self.transients += 1
         if flag:
             self.spice.command(f"stop when v({flag}) > 0.5")
@@ -456,7 +490,7 @@ class Sample:
         return [self.spice.vector(name) for name in names]
 
     def pairs(self):
-        time, clock, m, mb, s, sb = self.waves("time", "CLK", *MASTER, *SLAVE)
+        time, clock, m, mb, s, sb = self.waves("time", "CLK", *self.nodes["master"], *self.nodes["slave"])
         return time, clock, [a - b for a, b in zip(m, mb)], [a - b for a, b in zip(s, sb)]
 
     # MASTER
@@ -503,12 +537,18 @@ class Sample:
         found = None
         for step in (SWEEP_COARSE, SWEEP_FINE):
             self.spice.command(f"dc vf1 {lo!r} {hi!r} {step!r}")
-            sweep, current, other, second = self.waves("v-sweep", "vf1#branch", SLAVE[1], SECOND)
+            sweep, current, other, second = self.waves("v-sweep", "vf1#branch", self.nodes["slave"][1],
+                                                          self.nodes["second"])
             # as in latch_tau.py: the forcing source's current crosses zero upward only at the balance point
             found = balance_point(sweep, current, other)
             lo, hi = found[0] - 4 * step, found[0] + 4 * step
-        at = min(range(len(sweep)), key=lambda i: abs(sweep[i] - found[0]))
-        return found, (1 if second[at] < self.vdd / 2 else -1)
+        # With both slave nodes held on the balance point, tm1 may sit near half VDD (0.567 V of 1.2 V in seed 34
+        # of arden_sync2_1 at typ), so the side it reads is taken from an operating point held there, not from
+        # the sweep, which holds s1 alone.
+        self.params(hold1=1, hold2=1, f1=found[0], f2=found[1])
+        self.spice.command("op")
+        held = self.waves(self.nodes["second"])[0][0]
+        return found, (1 if held < self.vdd / 2 else -1)
 
     def slave(self, balance, sign):
         """One transient in two parts. Until SLAVE_PHASE, CLK is low and the first slave diverges from its
@@ -532,7 +572,7 @@ class Sample:
                     release=1e-12, f1=balance[0] + split, f2=balance[1] - split)
         self.transient(None, edges["stop"])
         time, clock, dm, _ = self.pairs()
-        s, sb, second, cn = self.waves(*SLAVE, SECOND, "xdut.cn")
+        s, sb, second, cn = self.waves(*self.nodes["slave"], self.nodes["second"], self.nodes["cn"])
 
         # SLAVE PART
         part = [i for i, t in enumerate(time) if t <= SLAVE_PHASE]
@@ -543,14 +583,7 @@ class Sample:
             fit = fit_tau(t_slave, deviation, SLAVE_LOW, SLAVE_HIGH)
         except TauError as err:
             raise MetaError(f"slave divergence: {err}") from None
-        # The slave counts as resolved when its node pair has moved half of VDD from its balance: its balance
-        # may lie either side of half VDD, so a crossing of s1 alone would not mark the same point in each sample.
-        s_cross = [at for at, d in crossings(t_slave, [sign * v for v in deviation], self.vdd / 2, 2e-12) if d > 0]
-        t_cross = [at for at, d in crossings(t_slave, [second[i] for i in part], self.vdd / 2, 2e-12) if d == sign]
-        if not s_cross or not t_cross:
-            raise MetaError(f"the first slave does not move half of VDD, or tm1 does not cross half VDD, in the "
-                            f"{SLAVE_PHASE * 1e9:g} ns before the reference")
-        fit["follow"] = t_cross[-1] - s_cross[0]
+        fit["follow"] = follow(t_slave, deviation, [second[i] for i in part], self.vdd, sign)
 
         # REFERENCE PART
         clock_at = [at for at, d in crossings(time, clock, self.vdd / 2, SLAVE_PHASE) if d > 0]
@@ -576,21 +609,22 @@ class Sample:
         return fit
 
 
-def measure(spice, cell, vdd, report=print):
+def measure(spice, cell, vdd, report=print, max_transients=MAX_TRANSIENTS):
     """Every figure of one sample, in seconds."""
     sample = Sample(spice, cell, vdd)
+    sample.max_transients = max_transients
     balance, sign = sample.slave_balance()
     slave = sample.slave(balance, sign)
     guesses, cn = slave["guesses"], slave["cn"]
     # At the typical corner a 5 ps step left t_m 1.5 ps (3.8 % of tau) off its line within 1e-14 s of balance;
     # 2.5 ps left 0.15 %. The slave's tau sets the step for the rest of the sample.
     sample.step = min(STEP, STEP_SHARE * slave["tau"])
-    # The second stage's setup is taken as the delay from the first slave's resolution to tm1's crossing: the
-    # second master must have passed the new value to tm1 by the CLK edge. That leaves out the gate's closing
-    # delay after CLK, which helps, and the loop's settling after tm1 crosses, which hurts; a bisection of the
-    # CLK edge (benches/meta_setup.py, seed 1) found the first the larger in each cell and corner, so the
-    # figure errs long (doc/mismatch.rst). The delay less CLK to cn, tried first, read 39 ps short for
-    # arden_rstsync_1 at typ.
+    # The second stage's setup is taken as the delay from the first slave's resolution to tm1's half-VDD
+    # crossing: the second master must have passed the new value to tm1 by the CLK edge. That leaves out the
+    # gate's closing delay after CLK, which helps, and the loop's settling after tm1 crosses, which hurts; a
+    # bisection of the CLK edge (benches/meta_setup.py, seed 1) found the first the larger in each cell and
+    # corner, so the figure errs long (doc/mismatch.rst). The delay less CLK to cn, tried first, read 39 ps
+    # short for arden_rstsync_1 at typ.
     setup = slave["follow"]
     report(f"slave balance {balance[0]:.5f} V / {balance[1]:.5f} V, tau {slave['tau'] * 1e12:.2f} ps; tm1 "
            f"{slave['follow'] * 1e12:.1f} ps after s1, CLK to cn {cn * 1e12:.1f} ps, setup {setup * 1e12:.1f} ps")
@@ -638,13 +672,16 @@ def main(argv=None):
     parser.add_argument("--f-clk", type=float, default=float(os.environ.get("SIGNOFF_F_CLK", "nan")))
     parser.add_argument("--f-data", type=float, default=float(os.environ.get("SIGNOFF_F_DATA", "nan")))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--max-transients", type=int, default=MAX_TRANSIENTS,
+                        help="for comparisons outside the spec rows only; the rows run with the default")
     args = parser.parse_args(argv)
     from arden.spice.shared import Shared
 
     def report(line):
         print(line, file=sys.stderr, flush=True)
 
-    with_mtbf = args.cell == "arden_sync2_1"
+    # the MTBF is of a data slice; the reset synchroniser's releases have no rate of their own
+    with_mtbf = CELLS[args.cell]["data"] == "D"
     names = [n for n in FIGURES if with_mtbf or n != "mtbf_years"]
     for name, value in (("header", args.header), ("netlist", args.netlist)):
         if not value or not Path(value).is_file():
@@ -660,7 +697,7 @@ def main(argv=None):
         (out / "deck.sp").write_text(deck(args.header, args.netlist, args.cell, args.vdd))
         spice = Shared(out / "ngspice.log")
         spice.load(out / "deck.sp")
-        found = measure(spice, args.cell, args.vdd, report)
+        found = measure(spice, args.cell, args.vdd, report, args.max_transients)
         values, edge = figures(found, args.f_clk, args.f_data, with_mtbf)
     except SpiceError as err:
         report(f"meta: FAILED: simulation: {err}")

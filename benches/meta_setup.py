@@ -23,16 +23,16 @@ WINDOW = (-300e-12, 700e-12)
 def main(argv=None):
     cell, header, netlist, vdd = (argv or sys.argv[1:])[:4]
     vdd = float(vdd)
-    out = ROOT / "build/meta_setup" / cell
+    out = ROOT / "build/meta_setup" / f"{cell}_{Path(header).stem}"
     out.mkdir(parents=True, exist_ok=True)
     (out / "deck.sp").write_text(meta.deck(header, netlist, cell, vdd))
     spice = Shared(out / "ngspice.log")
     spice.load(out / "deck.sp")
     sample = meta.Sample(spice, cell, vdd)
-    meta.MAX_TRANSIENTS = 100
+    sample.max_transients = 100
     balance, sign = sample.slave_balance()
     slave = sample.slave(balance, sign)
-    time, s, sb = sample.waves("time", *meta.SLAVE)
+    time, s, sb = sample.waves("time", *sample.nodes["slave"])
     derived = slave["follow"]
     difference = balance[0] - balance[1]
     deviation = [sign * (a - b - difference) for a, b in zip(s, sb)]
@@ -45,7 +45,7 @@ def main(argv=None):
         sample.params(clkon=1, dedge=meta.DATA_EDGE, off=edge - meta.DATA_EDGE, cfall=1.0, dold=data, dnew=data, dback=1.0,
                       hold1=1, hold2=1, release=1e-12, f1=balance[0] + split, f2=balance[1] - split)
         sample.transient(None, edge + 700e-12)
-        tm1 = sample.waves(meta.SECOND)[0]
+        tm1 = sample.waves(sample.nodes["second"])[0]
         return (tm1[-1] - vdd / 2) * sign > 0
 
     low, high = WINDOW

@@ -5,8 +5,7 @@ The bank's worth is a metastability figure proved under device mismatch, so both
 benches with the kit's mismatch sections (``mos_tt_mismatch`` and ``mos_ss_mismatch`` of
 ``cornerMOSlv.lib``, which signoff puts in front of each deck with a fixed seed per sample) on the netlists
 that ``signoff extract`` writes. This note covers the clock-to-Q spread of both cells and the metastability
-benches of their first stages. The comparison with two of the kit's sg13g2_dfrbpq_1 in series and the
-200-sample runs of the metastability benches are not run yet and stand on the pending list.
+benches of their first stages, each beside the same bench on two of the kit's sg13g2_dfrbpq_1 in series.
 
 Benches
 -------
@@ -154,7 +153,8 @@ stops on a flag source once master and slave have resolved, and a sample may use
    * - slave balance
      - two DC sweeps of a source switched onto s1, CLK low (5 mV, then 0.1 mV about the crossing)
      - the first slave's balance point, where the forcing current crosses zero upward, as in
-       ``benches/latch_tau.py``; which value the second stage reads while the slave sits there
+       ``benches/latch_tau.py``; then an operating point with both slave nodes held there, for the value that
+       the second stage's tm1 reads while the slave sits on its balance
    * - slave and reference run
      - one transient of 3.8 ns. Until 1.5 ns CLK is low and s1 and s1b
        start 1 mV apart about their balance, toward the value that tm1 does not hold yet. Then each data edge
@@ -197,11 +197,17 @@ From the runs:
   the extrapolation conservative, a larger one optimistic. The first version held both sides to 10 % and
   refused every sample of the reset synchroniser; the 25 % was set after the first samples, and three of the
   80 samples below miss it (listed).
-- The second stage's setup is the delay from the slave's resolution to tm1's crossing: the second master must
-  have passed the new value to tm1 by the CLK edge. That leaves out the gate's closing delay after CLK, which
-  helps, and the loop's settling after tm1 crosses, which hurts; the comparison below found the first the
-  larger in each cell and corner, so the figure errs long. The first version subtracted the CLK to cn delay
-  and read 39 ps short for ``arden_rstsync_1`` at typ.
+- The second stage's setup is the delay from the slave's resolution to tm1's half-VDD crossing: the second
+  master must have passed the new value to tm1 by the CLK edge. That leaves out the gate's closing delay after
+  CLK, which helps, and the loop's settling after tm1 crosses, which hurts; the comparison below found the
+  first the larger in each cell and corner, so the figure errs long. The first version subtracted the CLK to
+  cn delay and read 39 ps short for ``arden_rstsync_1`` at typ. In some samples tm1 sits so near half VDD
+  with the slave on its balance that the slave run's 0.5 mV split already puts it on the new side (seed 34 of
+  ``arden_sync2_1`` at typ reads 0.567 V of 1.2 V there); the second stage then reads the new value as the
+  slave leaves balance, and the setup is taken as zero; so is a tm1 that crosses before the slave has
+  resolved (222 ps before in seed 26 of ``arden_rstsync_1`` at slow), rather than lending the slave the time.
+  The first version, which took the side from the DC sweep, failed 23 of the 800 samples of ``make mc200``
+  this way.
 - A fit that cannot be made, or a sample that needs more than 12 transients, prints each figure as
   ``failed``, which signoff reads as no value, so the row fails. A simulation that fails makes the command exit
   non-zero.
@@ -213,8 +219,10 @@ From the runs:
 ``tests/test_meta.py`` holds the search, fits and arithmetic on stand-in runs: offsets that move in 100 fs
 steps, a curve that falls back, a bent curve, residuals of 0.029 and 0.031 tau, spans just under and over
 three tau, three and four runs near balance, slave slopes just inside and past both limits, both taus and
-both edges in both orders, unequal, unresolved or not finite waveforms, a missing input file, the offset
-reaching ngspice with all its digits, and the failure fraction and MTBF against the formula. The R8 case,
+both edges in both orders, unequal, unresolved or not finite waveforms, tm1's delay in both directions, tm1
+already on the new side, a tm1 or a slave that never moves, a missing input file, the offset reaching ngspice
+with all its digits, and the failure fraction and MTBF against the formula. ``tests/test_mc_hist.py`` holds
+the histogram script of ``make mc200``. The R8 case,
 offsets in 10 fs steps, does not fail: the search keeps its runs 68 fs or more from balance and returns a tau
 2.5 % low. It stays in as an expected failure and on the pending list.
 
@@ -280,8 +288,148 @@ Four samples print failed measures, so four rows stay on the pending list:
 Cost: the 20 samples took 172 and 169 CPU-seconds for ``arden_sync2_1`` (typ, slow) and 101 and 104 for
 ``arden_rstsync_1``, 9.1 core-minutes for the four rows' runs together, measured by ``/usr/bin/time`` around
 ``signoff sim``. ``signoff run signoff/arden.toml --only spec``, every spec row with both clock-to-Q spread
-rows and the reset rows, took 617 CPU-seconds (10.3 core-minutes) and 83 s on 8 cores, against the plan's 14
+rows and the reset rows, took 667 CPU-seconds (11.1 core-minutes) and 88 s on 8 cores, against the plan's 14
 core-minutes for the spec stage.
+
+Results, 200 samples
+--------------------
+
+``make mc200`` runs the same benches with seeds 1 to 200 through ``signoff sim`` at both corners and leaves
+each table, each sample's logs and a histogram of ``tau_ps`` (text and SVG) in ``build/mc200``. The figures
+come from that target's recipe, run by hand on 2026-12-23 after the views were built, with the code of the
+commit that brings this section to this form. Beside them, the 20-sample runs above (seeds 1 to 20 are the
+first 20 of the 200):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - samples
+     - with figures
+     - tau_ps mean / sigma / greatest (ps)
+     - fail_fraction, worst
+     - samples past a row
+   * - ``arden_sync2_1``, typ
+     - 20
+     - 19
+     - 40.42 / 1.17 / 42.49
+     - 8.64e-42
+     - none
+   * -
+     - 200
+     - 199
+     - 40.18 / 1.08 / 43.51
+     - 4.26e-40
+     - none
+   * - ``arden_sync2_1``, slow
+     - 20
+     - 19
+     - 75.17 / 2.43 / 80.28
+     - 5.67e-22
+     - none
+   * -
+     - 200
+     - 196
+     - 74.51 / 2.35 / 82.12
+     - 3.86e-21 (sample 147)
+     - sample 147: fail_fraction 3.86e-21 and MTBF 3.3e5 years
+   * - ``arden_rstsync_1``, typ
+     - 20
+     - 18
+     - 42.01 / 1.17 / 45.06
+     - 6.49e-41
+     - none
+   * -
+     - 200
+     - 195
+     - 41.76 / 1.24 / 45.12
+     - 1.81e-40
+     - none
+   * - ``arden_rstsync_1``, slow
+     - 20
+     - 20
+     - 77.60 / 1.96 / 81.61
+     - 4.01e-22
+     - none
+   * -
+     - 200
+     - 200
+     - 77.49 / 2.47 / 85.26
+     - 2.83e-21 (sample 60)
+     - sample 190: tau 85.26 ps; samples 60 and 107: fail_fraction 2.83e-21 and 1.96e-21
+
+- The samples without figures: ``arden_sync2_1`` 1 at typ (clock-to-Q slope) and 4 at slow (samples 9, 23,
+  124 and 157, more than 12 transients); ``arden_rstsync_1`` 5 at typ (samples 11, 19, 26, 67 and 194,
+  clock-to-Q slope 26.0 to 28.7 % below the master's tau).
+- At 200 samples the slow corner misses its rows in three samples of the reset synchroniser and one of the data
+  synchroniser, as review row R24 expected from the 84 ps rows at mean plus about three sigma: the reset
+  synchroniser's tau stands at 77.49 + 3.3 x 2.47 = 85.6 ps. The 20-sample rows of CI pass for these cells;
+  the density step is where the first stages get faster. The worst data-synchroniser sample (147) pairs a
+  master tau of 78.47 ps with a slave tau of 81.76 ps and a setup of 169.2 ps, which the bench takes long.
+- Cost: 22.9 and 25.0 core-minutes for ``arden_sync2_1`` (typ, slow), 15.3 and 16.3 for ``arden_rstsync_1``,
+  79.4 in all, 10.3 minutes on 8 cores.
+
+tau_ps over the 200 samples, in 1 ps bins:
+
+.. code-block:: text
+
+   sync_meta, typ_1p20V_25C
+   tau_ps, 199 samples with a value, 1 failed
+           37 to       38     5  #####
+           38 to       39    20  ####################
+           39 to       40    74  ##########################################################################
+           40 to       41    52  ####################################################
+           41 to       42    37  #####################################
+           42 to       43     9  #########
+           43 to       44     2  ##
+
+   sync_meta, slow_1p08V_125C
+   tau_ps, 196 samples with a value, 4 failed
+           68 to       69     1  #
+           69 to       70     4  ####
+           70 to       71     5  #####
+           71 to       72    14  ##############
+           72 to       73    27  ###########################
+           73 to       74    38  ######################################
+           74 to       75    31  ###############################
+           75 to       76    24  ########################
+           76 to       77    26  ##########################
+           77 to       78    14  ##############
+           78 to       79     4  ####
+           79 to       80     4  ####
+           80 to       81     2  ##
+           81 to       82     1  #
+           82 to       83     1  #
+
+   rstsync_meta, typ_1p20V_25C
+   tau_ps, 195 samples with a value, 5 failed
+           38 to       39     1  #
+           39 to       40    11  ###########
+           40 to       41    48  ################################################
+           41 to       42    52  ####################################################
+           42 to       43    52  ####################################################
+           43 to       44    23  #######################
+           44 to       45     6  ######
+           45 to       46     2  ##
+
+   rstsync_meta, slow_1p08V_125C
+   tau_ps, 200 samples with a value, 0 failed
+           70 to       71     1  #
+           71 to       72     0  
+           72 to       73     5  #####
+           73 to       74     6  ######
+           74 to       75    16  ################
+           75 to       76    36  ####################################
+           76 to       77    22  ######################
+           77 to       78    31  ###############################
+           78 to       79    31  ###############################
+           79 to       80    20  ####################
+           80 to       81    16  ################
+           81 to       82     9  #########
+           82 to       83     3  ###
+           83 to       84     3  ###
+           84 to       85     0  
+           85 to       86     1  #
 
 Second methods
 --------------
@@ -319,3 +467,91 @@ Second methods
        - 138.3
 
   The bench's figure is 10.6 to 80.6 ps long in all four; only seed 1 was bisected.
+
+Beside two kit flip-flops
+-------------------------
+
+``make meta-kit`` runs each metastability bench with 20 samples through ``signoff sim`` and then
+``benches/meta_kit.py``, which runs the same bench, with each sample's own header (kit mismatch sections and
+seed), on the chain of two sg13g2_dfrbpq_1 that ``arden/timing/chain.py`` writes around the netlist that
+``signoff extract`` writes for the kit cell: ``sg13g2_dfrbpq_1_chain2`` beside ``arden_sync2_1`` and
+``sg13g2_dfrbpq_1_chain2_tied`` (first D tied high, RESET_B as the data) beside ``arden_rstsync_1``. The kit
+flip-flop's master pair is net4/net6, its slave pair net5/net2, its inverted clock clkneg, and the second
+flip-flop's net4 stands for tm1. The search's first guess was fitted on our cells and starts 15 to 25 ps from
+the kit's balance, so the kit runs may use 24 transients a sample; ours keep 12.
+
+The figures come from the recipe of ``make meta-kit`` on 2026-12-23, run by hand after the views were built,
+with the code of the commit that adds this section. Ranges over the samples with figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - circuit
+     - samples with figures
+     - tau_ps (ps)
+     - master / slave tau (ps)
+     - fail_fraction, worst
+     - MTBF at the worst (years)
+   * - typ
+     - ``arden_sync2_1``
+     - 19 of 20
+     - 38.72 to 42.49
+     - 36.55 to 41.00 / 37.79 to 42.49
+     - 8.64e-42
+     - 1.5e26
+   * - typ
+     - ``sg13g2_dfrbpq_1_chain2``
+     - 19 of 20
+     - 71.85 to 85.19
+     - 71.85 to 85.19 / 60.31 to 71.40
+     - 9.46e-24
+     - 1.3e8
+   * - slow
+     - ``arden_sync2_1``
+     - 19 of 20
+     - 71.37 to 80.28
+     - 67.88 to 76.23 / 69.80 to 80.28
+     - 5.67e-22
+     - 2.2e6
+   * - slow
+     - ``sg13g2_dfrbpq_1_chain2``
+     - 20 of 20
+     - 130.7 to 161.3
+     - 130.1 to 158.6 / 114.9 to 142.7
+     - 1.03e-12
+     - 1.2e-6 (39 s)
+   * - typ
+     - ``arden_rstsync_1``
+     - 18 of 20
+     - 40.23 to 45.06
+     - 39.46 to 45.06 / 37.17 to 42.15
+     - 6.49e-41
+     - (no row)
+   * - typ
+     - ``sg13g2_dfrbpq_1_chain2_tied``
+     - 20 of 20
+     - 71.61 to 85.17
+     - 71.61 to 85.17 / 60.30 to 71.39
+     - 9.57e-24
+     - (no row)
+   * - slow
+     - ``arden_rstsync_1``
+     - 20 of 20
+     - 74.40 to 81.61
+     - 72.48 to 81.61 / 69.47 to 78.48
+     - 4.01e-22
+     - (no row)
+   * - slow
+     - ``sg13g2_dfrbpq_1_chain2_tied``
+     - 20 of 20
+     - 131.1 to 161.5
+     - 131.1 to 161.5 / 114.9 to 142.7
+     - 8.67e-13
+     - (no row)
+
+Our first stages resolve about twice as fast as the kit flip-flop (tau about half at both corners), and at
+slow their worst failure fraction is about nine orders of magnitude below the kit chain's: a slice of two kit
+flip-flops at 250 MHz and 25 MHz data fails about every 39 s at slow in its worst sample, as architecture
+section 8 estimated from the nominal netlist. The kit's one failed sample, seed 3 of the data chain at typ,
+needed more than 24 transients. It is the kit's miss in our bench, not ours; no row judges the kit.

@@ -220,6 +220,36 @@ def test_a_taken_run_reads_clock_to_q():
     assert r["captured"] and r["tcq"] == pytest.approx(3.5e-10 - 1.5e-10)
 
 
+# SECOND STAGE
+TIME = [k * 1e-11 for k in range(6)]
+DEVIATION = [0.0005, 0.01, 0.1, 0.5, 0.9, 1.1]       # the slave passes 0.6 V (half of 1.2) at 32.5 ps
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tm1_delay_after_the_slave(sign):
+    tm1 = [0.6 - sign * 0.5, 0.6 - sign * 0.5, 0.6 - sign * 0.5, 0.6 - sign * 0.4, 0.6 + sign * 0.2, 0.6 + sign * 0.5]
+    assert meta.follow(TIME, [sign * d for d in DEVIATION], tm1, 1.2, sign) == pytest.approx(
+        (30 + 10 * 0.4 / 0.6 - 32.5) * 1e-12)
+
+
+def test_tm1_crossing_before_the_slave_counts_as_zero():
+    assert meta.follow(TIME, DEVIATION, [0.5, 0.7, 0.9, 1.1, 1.2, 1.2], 1.2, 1) == 0.0
+
+
+def test_tm1_already_on_the_new_side():
+    assert meta.follow(TIME, DEVIATION, [0.62, 0.65, 0.8, 1.1, 1.2, 1.2], 1.2, 1) == 0.0
+
+
+def test_tm1_that_never_follows_fails():
+    with pytest.raises(meta.MetaError, match="tm1 does not cross"):
+        meta.follow(TIME, DEVIATION, [0.1] * 6, 1.2, 1)
+
+
+def test_a_slave_that_never_resolves_fails():
+    with pytest.raises(meta.MetaError, match="does not move half"):
+        meta.follow(TIME, [0.001] * 6, [0.1] * 6, 1.2, 1)
+
+
 # FAILURE FRACTION AND MTBF, BY HAND
 def test_fail_fraction_by_hand():
     # T0 2 ns, f_clk 250 MHz: t_high 2 ns on the master's 40 ps, 2 - 0.1 ns on the slave's 50 ps
