@@ -279,14 +279,15 @@ the code of the commit that brings this section to this form.
 Every figure that was measured meets its row: tau at most 84 ps, the failure fraction at most 1.58e-21 and
 the slice's MTBF at least 8e5 years. The worst failure fraction, 5.67e-22 at slow, leaves a factor 2.8. The
 stretch row's 55 ps is missed at slow by every sample (71.37 to 80.28 ps), as the review expected (R13).
-Four samples print failed measures, so five rows (all but the stretch row, which gates nothing) stay on the pending list:
+Four samples print failed measures, so five rows (all but the stretch row, which gates nothing) stay on the
+pending list:
 
 - ``arden_sync2_1`` typ sample 7 and ``arden_rstsync_1`` typ samples 11 and 19: the first slave's clock-to-Q
   rises 28.2, 29.6 and 28.4 ps per e-fold, 26.9, 26.0 and 28.7 % below the master's tau;
 - ``arden_sync2_1`` slow sample 9: the search needed more than 12 transients (7 runs on its rising D).
 
 Cost: the 20 samples took 172 and 169 CPU-seconds for ``arden_sync2_1`` (typ, slow) and 101 and 104 for
-``arden_rstsync_1``, 9.1 core-minutes for the four benches' runs at both corners together, measured by ``/usr/bin/time`` around
+``arden_rstsync_1``, 9.1 core-minutes for both benches at both corners, measured by ``/usr/bin/time`` around
 ``signoff sim``. ``signoff run signoff/arden.toml --only spec``, every spec row with both clock-to-Q spread
 rows and the reset rows, took 667 CPU-seconds (11.1 core-minutes) and 88 s on 8 cores, against the plan's 14
 core-minutes for the spec stage.
