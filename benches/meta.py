@@ -49,7 +49,7 @@ BRACKET = 4e-12             # first step from the guessed balance
 LAG = 0.65                  # the write stops this share of the CLK to cn delay after CLK
 NEAREST = 1e-15             # no run is aimed closer to balance than this
 FIRST_DOUBT = 0.2           # share of the nearest run's distance that the first estimate is trusted to
-SETTLED = 10                # the search ends when its last change is this much smaller than the nearest taken run
+SETTLED = 10                # a taken run is settled when it lies this many times the estimate's last change from it
 FREE_TAU = 3                # runs near balance from which the estimate fits tau too
 
 # FIT ACCEPTANCE
