@@ -10,7 +10,7 @@ TIME := python3 tools/stage.py
 ROWBLOCK := build/rowblock
 
 .PHONY: all venv cells extract characterise views update-views compare rowblock signoff pytest test pending taus \
-	taus-extracted tcq-slope sync-taus loop-budget margin margin-check pin-current stick clean
+	taus-extracted tcq-slope sync-taus loop-budget margin margin-check pin-current meta-window stick clean
 
 all: views signoff
 
@@ -191,6 +191,12 @@ margin: cells
 	$(TIME) margin-rstsync -- $(MARGIN) build/schematic/arden_rstsync_1.spice benches/margin/arden_rstsync_1.toml \
 	  --report build/margin/arden_rstsync_1.txt
 
+# BRUTE-FORCE FAILURE WINDOW
+# The metastability bench's window on the nominal extracted arden_sync2_1 at slow against a bisection of the
+# data offset at 1.0 and 1.4 ns, and the first slave's tau from the window's fall (doc/mismatch.rst)
+meta-window: extract
+	$(TIME) meta-window -- $(PY) benches/meta_window.py build/extracted/arden_sync2_1.spice --out build/meta_window
+
 stick: venv
 	$(PY) -m arden.build --stick $(SYNC_CELLS)
 
@@ -243,7 +249,7 @@ meta-kit: views chains
 	  done; \
 	done
 
-test: views pytest loop-budget margin-check pin-current signoff pending
+test: views pytest loop-budget margin-check pin-current meta-window signoff pending
 
 clean:
 	rm -rf build/gds build/lef build/schematic build/signoff build/extracted build/characterise build/liberty build/verilog \

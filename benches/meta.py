@@ -6,9 +6,10 @@ transient of the sample sees the same devices, and changes only parameters betwe
 
 For each data edge it finds the first master's balance offset (the CLK edge's delay after the data edge at which
 the master is left on its separatrix) from the master's resolution times, takes the master's tau from their
-fit against ln of the distance to balance, and the window T0 from clock-to-Q of the first slave in the taken
-runs. The first slave's tau comes from its divergence from its own balance point with CLK low, and the second
-stage's setup from the same transient. meta_failure.py turns these into the failure fraction and the MTBF.
+fit against ln of the distance to balance, and the window T0 from the first slave's resolution in the runs of
+each side of balance on which it resolves. Every run starts with one CLK cycle before its capturing edge. The
+first slave's tau comes from its divergence from its own balance point with CLK low, and the second stage's
+setup from the same transient. meta_failure.py turns these into the failure fraction and the MTBF.
 """
 import argparse
 import math
@@ -26,19 +27,28 @@ from meta_failure import FailureError, fail_fraction, mtbf_years  # noqa: E402
 
 
 # BENCH CONSTANTS
-DATA_EDGE = 0.1e-9          # middle of the data (or RESET_B) edge
+PRE_CYCLE = 1e-9            # the CLK cycle before the capturing edge
+# The earlier cycle per corner: the shortest whose T0 came within 3 % of a full 4 ns cycle on the nominal cells
+# (1 ns reads 1.0 to 1.7 % low at slow, but 2.5 to 5.0 % low at typ, where 2 ns reads 1.3 to 2.6 % low)
+PRE_CYCLES = {"slow_1p08V_125C": 1e-9, "typ_1p20V_25C": 2e-9}
+START = 0.12e-9             # the earlier cycle rises about this long after t = 0, as each edge's first guess
+                            # places it; every picosecond before it costs as much as one after
+LEAD = 0.3e-9               # the earliest data edge
 CLOCK_RAMP = 100e-12        # 0 to 100 %, 60 ps from 20 to 80 %
 DATA_RAMP = 100e-12
 RELEASE = 20e-12            # the first slave is held at its old value until here
-STEP = 5e-12                # largest transient step; a sample uses at most a sixteenth of its slave's tau
-STEP_SHARE = 1 / 16
+STEP = 5e-12                # largest transient step; a sample uses at most a twelfth of its slave's tau
+STEP_SHARE = 1 / 12
 RELTOL = 1e-4
 RESOLVED = 0.8              # a latch is resolved when its nodes differ by this share of VDD
-MAX_STOP = 5e-9             # the longest transient
-MAX_TRANSIENTS = 12         # in one sample: the slave and reference run, and every edge's runs
+AFTER_EDGE = 4.5e-9         # a master run stops this long after the capturing edge at the latest
+MAX_TRANSIENTS = 18         # in one sample: the slave and reference run, and every edge's runs
 
-# SLAVE AND REFERENCE RUN: the slave diverges until SLAVE_PHASE, then each data edge comes well ahead of its
-# CLK edge (times after SLAVE_PHASE)
+# SLAVE AND REFERENCE RUN: the slave is held on its balance through one CLK pulse, diverges for SLAVE_PHASE
+# after its release, then each data edge comes well ahead of its CLK edge (times after the slave phase)
+SLAVE_PULSE = (0.1e-9, 0.6e-9)   # CLK rise and fall of the pulse that leaves the slave's stacks as a running
+                                 # clock does
+SLAVE_RELEASE = 1.2e-9       # the internal clock cp is low again about 0.3 ns after CLK at slow
 SLAVE_PHASE = 1.5e-9        # about 20 slave taus at slow
 REFERENCE = {"data": 0.1e-9, "rise": 0.9e-9, "fall": 1.5e-9, "back": 1.7e-9, "stop": 2.3e-9}
 RESET_PULSE = 0.8e-9        # reset synchroniser: RESET_B low this long before the release (0.3 ns left the
@@ -47,10 +57,12 @@ RESET_PULSE = 0.8e-9        # reset synchroniser: RESET_B low this long before t
 # BALANCE SEARCH
 BRACKET = 4e-12             # first step from the guessed balance
 LAG = 0.65                  # the write stops this share of the CLK to cn delay after CLK
-NEAREST = 1e-15             # no run is aimed closer to balance than this
+NEAREST = 1e-16             # no run is aimed closer to balance than this
 FIRST_DOUBT = 0.2           # share of the nearest run's distance that the first estimate is trusted to
-SETTLED = 10                # a taken run is settled when it lies this many times the estimate's last change from it
-FREE_TAU = 3                # runs near balance from which the estimate fits tau too
+SETTLED = 10                # a run is settled when it lies this many times the estimate's last change from balance
+FREE_TAU = 5                # runs near balance from which the estimate fits tau too
+GRID_SHARES = 40            # even shares of the bracket in the balance grid
+GRID_DECADES = 20           # the grid's points dense in ln of the distance to each end, four a decade
 
 # FIT ACCEPTANCE
 MASTER_FAR = 1e-11          # t_m stays on its line to here (slow corner, sync2)
@@ -58,8 +70,8 @@ TCQ_FAR = 1e-12             # clock-to-Q of the first slave stays on its line to
 MIN_POINTS = 4
 MIN_RISE = 3.0              # in tau
 MAX_RESIDUAL = 0.03         # largest residual, as a share of tau
-TCQ_ABOVE = 0.10            # the first slave's clock-to-Q slope may exceed the master's tau by this share
-TCQ_BELOW = 0.25            # and fall short of it by this one (T0 is extrapolated with the larger)
+FOLLOW_RISE = 0.1           # the slave's delay after the master's resolution may rise toward balance by this
+                            # share of tau, from a settled run to the nearest one a factor e or more nearer
 
 # SLAVE DIVERGENCE
 SLAVE_SPLIT = 1e-3          # volts between the slave's nodes at release, about its balance point
@@ -105,12 +117,14 @@ def deck(header, netlist, cell, vdd):
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
         # off: CLK edge after the data edge. A parameter of its own, so it keeps its own significant digits.
-        f".param dedge={DATA_EDGE!r} off=0.8n cramp={CLOCK_RAMP!r} dramp={DATA_RAMP!r}",
-        ".param clkon=1 cfall=1 dold=0 dnew=1 dback=1 guard=150p",
-        f".param hold1=1 hold2=1 release={RELEASE!r} f1=0 f2={vdd!r}",
+        f".param dedge={PRE_CYCLE + LEAD!r} off=0.8n cramp={CLOCK_RAMP!r} dramp={DATA_RAMP!r}",
+        ".param clkon=1 cfall=1 dold=0 dnew=1 dback=1 guard=150p pon=1 prise=0.2n pfall=0.7n",
+        f".param hold1=1 hold2=1 release={RELEASE!r} f1=0 f2={vdd!r} sdiff=0",
         "vvdd VDD 0 {vdd}",
         "vvss VSS 0 0",
-        "vclk CLK 0 pwl(0 0 {dedge+off-cramp/2} 0 {dedge+off+cramp/2} {clkon*vdd} {cfall-cramp/2} {clkon*vdd}"
+        # CLK: one earlier pulse (prise to pfall) and the capturing edge at dedge+off
+        "vclk CLK 0 pwl(0 0 {prise-cramp/2} 0 {prise+cramp/2} {pon*vdd} {pfall-cramp/2} {pon*vdd}"
+        " {pfall+cramp/2} 0 {dedge+off-cramp/2} 0 {dedge+off+cramp/2} {clkon*vdd} {cfall-cramp/2} {clkon*vdd}"
         " {cfall+cramp/2} 0)",
         f"vdata {data} 0 pwl(0 {{dold*vdd}} {{dedge-dramp/2}} {{dold*vdd}} {{dedge+dramp/2}} {{dnew*vdd}}"
         f" {{dback-dramp/2}} {{dnew*vdd}} {{dback+dramp/2}} {{dold*vdd}})",
@@ -129,7 +143,7 @@ def deck(header, netlist, cell, vdd):
         ".model hold sw vt=0.5 vh=0.2 ron=10 roff=1e15",
         # STOP FLAGS: the master run ends once master and slave agree and are resolved
         f"bmaster mflag 0 v = '(time > dedge+off+guard) * (abs(v({m})-v({mb})) > {RESOLVED}*vdd)"
-        f" * (abs(v({s})-v({sb})) > {RESOLVED}*vdd) * ((v({m})-v({mb}))*(v({s})-v({sb})) > 0)'",
+        f" * (abs(v({s})-v({sb})-sdiff) > {RESOLVED}*vdd) * ((v({m})-v({mb}))*(v({s})-v({sb})-sdiff) > 0)'",
         f".option reltol={RELTOL:g}",
         ".end",
     ]
@@ -153,37 +167,43 @@ def crossings(time, value, level, start=0.0):
     return found
 
 
-def read_master(time, clock, master, slave, vdd, sense):
-    """One master run: which bit the first stage kept, clock-to-Q of the first slave, and the master's
-    resolution time. sense is +1 where the new bit drives the node pairs positive, -1 where negative."""
+def read_master(time, clock, master, slave, vdd, sense, difference=0.0, start=0.0):
+    """One master run: which bit the first stage kept, the first slave's resolution and the master's.
+    sense is +1 where the new bit drives the node pairs positive, -1 where negative; difference is the slave
+    pair's difference at its balance point. The capturing edge is the one CLK rise after start. The first slave
+    is unresolved while its node pair lies within half of VDD of its balance; its resolution time (tcq) is when
+    it leaves that band for the last time after the edge, toward the new bit or back to the old one. A slave
+    that never enters the band after the edge has none, and closest says how near it came."""
     n = len(time)
     if not (n >= 2 and len(clock) == n and len(master) == n and len(slave) == n):
         raise MetaError("a master run's waveforms are missing or of unequal length")
     if not all(math.isfinite(v) for wave in (time, clock, master, slave) for v in wave):
         raise MetaError("a master run's waveform holds a value that is not finite")
-    up = crossings(time, clock, vdd / 2)
-    rises = [at for at, direction in up if direction > 0]
+    if not math.isfinite(difference):
+        raise MetaError("the slave's balance is not finite")
+    rises = [at for at, direction in crossings(time, clock, vdd / 2, start) if direction > 0]
     if len(rises) != 1:
-        raise MetaError(f"CLK rises {len(rises)} times through half VDD, not once")
+        raise MetaError(f"CLK rises {len(rises)} times through half VDD after {start * 1e9:.3g} ns, not once")
     clock_at = rises[0]
     dm = [sense * value for value in master]
-    ds = [sense * value for value in slave]
+    ds = [sense * (value - difference) for value in slave]
     limit = RESOLVED * vdd
     if not (abs(dm[-1]) > limit and abs(ds[-1]) > limit and dm[-1] * ds[-1] > 0):
         raise MetaError(f"the first stage has not resolved by {time[-1] * 1e9:.3g} ns "
                         f"(master {dm[-1]:.3g} V, slave {ds[-1]:.3g} V)")
-    start = next(i for i, t in enumerate(time) if t >= clock_at)
-    if ds[start] > 0:
-        raise MetaError("the first slave holds the new bit before the CLK edge")
+    first = next(i for i, t in enumerate(time) if t >= clock_at)
+    if ds[first] > -0.5 * vdd:
+        raise MetaError("the first slave does not hold the old bit, half of VDD from its balance, at the CLK edge")
     captured = ds[-1] > 0
-    result = {"captured": captured, "clock": clock_at, "end": time[-1], "tcq": None, "t_m": None}
+    after = ds[first:]
+    result = {"captured": captured, "clock": clock_at, "end": time[-1], "tcq": None, "t_m": None,
+              "closest": max(after) + 0.5 * vdd}
     if captured:
-        # clock-to-Q of the first slave: its node pair half of VDD toward the new bit, the level at which the
-        # slave run takes the slave as resolved
         rising = [at for at, direction in crossings(time, ds, 0.5 * vdd, clock_at) if direction > 0]
-        if not rising:
-            raise MetaError("the first slave took the new bit before the CLK edge")
         result["tcq"] = rising[-1] - clock_at
+    elif result["closest"] > 0:
+        falling = [at for at, direction in crossings(time, ds, -0.5 * vdd, clock_at) if direction < 0]
+        result["tcq"] = falling[-1] - clock_at
     # The master's resolution time: its last outward crossing of half VDD after the edge. A run far from
     # balance never comes back inside it and has none.
     level = 0.5 * vdd if captured else -0.5 * vdd
@@ -198,7 +218,7 @@ def read_master(time, clock, master, slave, vdd, sense):
 # Near balance the master leaves its separatrix as exp(t / tau), so its resolution time t_m falls on one line in
 # ln |offset - balance|, with the same intercept on both sides (checked on arden_sync2_1 at slow from 1e-16 to
 # 1e-11 s, where the two sides agree within 0.5 ps). Every run that came near balance, taken or not, places
-# the balance point; only the taken ones give the first slave's clock-to-Q.
+# the balance point. The first slave's resolution comes from the runs of each side on which it enters its band.
 def useful(runs):
     """Runs that came near balance: the master resolved at least one tau after the CLK edge (set by edge())."""
     return [r for r in runs if r["t_m"] is not None and r.get("near", True)]
@@ -257,22 +277,30 @@ def model_error(runs, balance, tau=None):
 
 
 def candidates(low, high, runs):
-    """Trial balance points inside the bracket, dense in ln of the distance to both ends."""
+    """Trial balance points inside the bracket: even shares of it, and points dense in ln of the distance to
+    each end. Each point appears once, since twins on either side of the best point would hide one side of it
+    from the golden section (R33)."""
     offsets = [r["offset"] for r in runs]
     span = max(offsets) - min(offsets) if len(offsets) > 1 else 0.0
     far = max(span, 100e-12)
     low = low if math.isfinite(low) else min(offsets) - far
     high = high if math.isfinite(high) else max(offsets) + far
     width = high - low
-    shares = sorted({10.0 ** (-k / 4) / 2 for k in range(0, 80)} | {k / 40 for k in range(1, 40)})
-    found = [low + width * s for s in shares] + [high - width * s for s in shares]
-    return [b for b in found if low < b < high and all(b != o for o in offsets)]
+    found = [low + width * k / GRID_SHARES for k in range(1, GRID_SHARES)]
+    for k in range(1, 4 * GRID_DECADES):
+        share = 10.0 ** (-k / 4) / 2
+        found += [low + width * share, high - width * share]
+    grid = []
+    for b in sorted(found):
+        if low < b < high and all(b != o for o in offsets) and (not grid or b - grid[-1] > width * 1e-9):
+            grid.append(b)
+    return grid
 
 
 def locate(runs, tau0, prior=None, far=MASTER_FAR):
     """Balance estimate from the runs so far: None while too few runs have come near it. Runs further than
-    far from the estimate are left out once two others remain, as t_m bends there. tau is fitted from four
-    runs on; with fewer it is the other edge's, or the first slave's for the first edge."""
+    far from the estimate are left out once two others remain, as t_m bends there. tau is fitted from
+    FREE_TAU runs on; with fewer it is the other edge's, or the first slave's for the first edge."""
     near = useful(runs)
     low, high = bracket(runs)
     if not near:
@@ -314,32 +342,76 @@ def best_fit(near, low, high, runs, tau):
     return (a + c) / 2
 
 
-def settled_taken(runs, estimate, doubt):
-    """Distances of the taken runs within TCQ_FAR of balance that lie at least SETTLED times the estimate's
-    last change from it, so that their distance is known to a tenth or better."""
-    return sorted(r["offset"] - estimate for r in runs if r["captured"] and r["tcq"] is not None
-                  and SETTLED * doubt <= r["offset"] - estimate <= TCQ_FAR)
+def side_distance(run, estimate):
+    return run["offset"] - estimate if run["captured"] else estimate - run["offset"]
 
 
-def done(runs, estimate, doubt):
-    """Enough runs: the master's fit holds, and two settled taken runs lie within TCQ_FAR a factor e apart."""
+def settled(runs, estimate, doubt, side):
+    """Runs of one side (True: taken) within TCQ_FAR of balance on which the first slave resolved, at least
+    SETTLED times the estimate's last change from it, so that their distance is known to a tenth or better;
+    nearest first."""
+    return sorted((r for r in runs if r["captured"] == side and r["tcq"] is not None and r["t_m"] is not None
+                   and SETTLED * doubt <= side_distance(r, estimate) <= TCQ_FAR),
+                  key=lambda r: side_distance(r, estimate))
+
+
+def resolving_sides(runs, estimate):
+    """The taken side always; the kept side where the first slave entered its band in a run near balance."""
+    kept = any(not r["captured"] and r["tcq"] is not None and estimate - r["offset"] <= TCQ_FAR for r in runs)
+    return (True, False) if kept else (True,)
+
+
+def kept_probe(runs, estimate, doubt, taken):
+    """The kept run that shows whether the first slave enters its band on the kept side: settled, and at most a
+    factor e further from balance than the settled taken run nearest it, so that the master hovered about as
+    long. None while there is none."""
+    if not taken:
+        return None
+    probes = [r for r in runs if not r["captured"] and r["t_m"] is not None
+              and SETTLED * doubt <= estimate - r["offset"] <= math.e * taken[0]["distance"]]
+    return max(probes, key=lambda r: r["closest"]) if probes else None
+
+
+def partner(points):
+    """The settled run nearest balance that lies a factor e or more further than the nearest one."""
+    return next((p for p in points[1:] if p["distance"] >= math.e * points[0]["distance"]), None) if points else None
+
+
+def follow_holds(points, tau, tolerance=FOLLOW_RISE):
+    """True when the run nearest balance has a partner (partner()) and the first slave's delay after the master
+    has risen from the partner's by at most tolerance tau. The delay falls near balance wherever the master's
+    long hover lets the slave's stacks pull it toward its own balance, and a fall keeps T0 taken from the
+    nearest run on the safe side; a rise would not."""
+    other = partner(points)
+    return other is not None and points[0]["delay"] - other["delay"] <= tolerance * tau
+
+
+def side_points(runs, estimate, doubt, side):
+    return [{"distance": side_distance(r, estimate), "tcq": r["tcq"], "delay": r["tcq"] - r["t_m"]}
+            for r in settled(runs, estimate, doubt, side)]
+
+
+def done(runs, estimate, doubt, tau0):
+    """Enough runs: the master's fit holds, and on each side where the first slave resolves, its delay after
+    the master has settled in the two settled runs nearest balance."""
     if estimate is None:
         return False
-    taken = settled_taken(runs, estimate, doubt)
-    if len(taken) < 2 or math.log(taken[-1] / taken[0]) < 1.0:
-        return False
     try:
-        fit_master(runs, estimate)
+        master = fit_master(runs, estimate)
     except MetaError:
         return False
-    return True
+    sides = resolving_sides(runs, estimate)
+    if False not in sides and kept_probe(runs, estimate, doubt, side_points(runs, estimate, doubt, True)) is None:
+        return False
+    return all(follow_holds(side_points(runs, estimate, doubt, side), master["tau"]) for side in sides)
 
 
-def next_offset(runs, estimate, doubt, step=BRACKET, nearest=NEAREST):
+def next_offset(runs, estimate, doubt, tau0, step=BRACKET, nearest=NEAREST):
     """Where to run next, or None when done. Until a run has come near balance the search steps out from the
     last run. After that it approaches balance from the taken side, a little further than the estimate's last
-    change; once that change allows, it places a taken run a factor e squared from the settled ones instead,
-    inside TCQ_FAR, so that no two runs repeat a distance."""
+    change; once that change allows, it places settled runs on each resolving side, a factor e squared nearer
+    than the nearest until the slave's delay after the master settles, or further than the furthest until the
+    master's runs span enough, inside TCQ_FAR, so that no two runs repeat a distance."""
     if estimate is None:
         low, high = bracket(runs)
         if math.isfinite(low) and math.isfinite(high):
@@ -347,18 +419,41 @@ def next_offset(runs, estimate, doubt, step=BRACKET, nearest=NEAREST):
         last = runs[-1]
         size = step * 2 ** sum(1 for r in runs if r not in useful(runs))
         return last["offset"] - size if last["captured"] else last["offset"] + size
-    if done(runs, estimate, doubt):
+    if done(runs, estimate, doubt, tau0):
         return None
     floor = max(SETTLED * doubt, nearest)
-    taken = settled_taken(runs, estimate, doubt)
-    if floor * math.e ** 2 <= TCQ_FAR:
-        if not taken:
-            return estimate + TCQ_FAR / 2
-        closer, farther = taken[0] / math.e ** 2, taken[-1] * math.e ** 2
+    if floor * math.e ** 2 > TCQ_FAR:
+        return estimate + max(doubt, nearest)
+    try:
+        tau = fit_master(runs, estimate)["tau"]
+    except MetaError:
+        tau = tau0
+    for side in resolving_sides(runs, estimate):
+        sign = 1 if side else -1
+        points = side_points(runs, estimate, doubt, side)
+        if not points:
+            return estimate + sign * TCQ_FAR / 2
+        if follow_holds(points, tau):
+            continue
+        other = partner(points)
+        farther = points[0]["distance"] * math.e ** 2
+        if other is None and farther <= TCQ_FAR:
+            return estimate + sign * farther
+        closer = points[0]["distance"] / math.e ** 2
         if closer >= floor:
-            return estimate + closer
-        if farther <= TCQ_FAR:
-            return estimate + farther
+            return estimate + sign * closer
+        if floor > nearest:
+            return estimate + max(doubt, nearest)
+        if other is not None:
+            raise MetaError(f"the first slave's delay after the master rises by "
+                            f"{(points[0]['delay'] - other['delay']) * 1e12:.1f} ps from the run "
+                            f"{other['distance']:.3g} s to the run {points[0]['distance']:.3g} s from balance")
+    points = side_points(runs, estimate, doubt, True)
+    if False not in resolving_sides(runs, estimate) and kept_probe(runs, estimate, doubt, points) is None:
+        return estimate - points[0]["distance"]
+    farther = points[-1]["distance"] * math.e ** 2
+    if farther <= TCQ_FAR:
+        return estimate + farther
     return estimate + max(doubt, nearest)
 
 
@@ -408,34 +503,36 @@ def fit_master(runs, balance, far=MASTER_FAR, min_points=MIN_POINTS, min_rise=MI
     return {"tau": tau, "a": intercept, "residual": residual / tau, "points": len(points), "rise": rise}
 
 
-def fit_slave_tcq(runs, balance, tau, far=TCQ_FAR, above=TCQ_ABOVE, below=TCQ_BELOW):
-    """The first slave's clock-to-Q against ln of the distance to balance, over the taken runs within far of it.
-    Two or more are needed, rising monotonically toward balance. T0 is extrapolated from the run nearest
-    balance with the master's tau, so a slope above it would make T0 optimistic and is refused past above; a
-    slope below it is conservative, and refused only past below, where the slave is not following the master.
-    Returns c of clock-to-Q = c - tau ln(distance)."""
-    points = sorted((r["offset"] - balance, r["tcq"]) for r in runs
-                    if r["captured"] and r["tcq"] is not None and 0 < r["offset"] - balance <= far)
+def fit_side(points, tau, tolerance=FOLLOW_RISE):
+    """The first slave's resolution on one side of balance, from the settled runs (side_points, nearest first).
+    Near balance the slave leaves its band a delay after the master resolves that does not grow as the master
+    hovers longer, so its resolution time is at most c - tau ln(distance) with the master's tau and c from the
+    run nearest balance. Fails unless that run has a partner (partner()) from whose delay its own has risen by
+    at most tolerance tau, and the resolution time rises monotonically toward balance."""
     if len(points) < 2:
-        raise MetaError(f"only {len(points)} taken runs within {far:g} s of balance, fewer than 2")
-    if any(not math.isfinite(t) for _, t in points):
-        raise MetaError("a clock-to-Q value is not finite")
-    if any(b[1] >= a[1] for a, b in zip(points, points[1:])):
-        raise MetaError("clock-to-Q does not rise monotonically toward the balance point")
-    slope, _, _ = line([math.log(d) for d, _ in points], [t for _, t in points])
-    share = -slope / tau - 1
-    if share > above or share < -below:
-        raise MetaError(f"clock-to-Q of the first slave rises {-slope * 1e12:.1f} ps per e-fold of offset, "
-                        f"{share:+.1%} from the master's tau of {tau * 1e12:.1f} ps, outside "
-                        f"{-below:+.0%} to {above:+.0%}")
-    nearest, tcq = points[0]
-    return {"c": tcq + tau * math.log(nearest), "slope": -slope, "points": len(points), "nearest": nearest}
+        raise MetaError(f"only {len(points)} settled runs on the side, fewer than 2")
+    if any(not (math.isfinite(p["tcq"]) and math.isfinite(p["delay"])) for p in points):
+        raise MetaError("a resolution time of the first slave is not finite")
+    if any(b["tcq"] >= a["tcq"] for a, b in zip(points, points[1:])):
+        raise MetaError("the first slave's resolution time does not rise monotonically toward the balance point")
+    first, other = points[0], partner(points)
+    if other is None:
+        raise MetaError(f"no settled run lies a factor e or more further from balance than the nearest, "
+                        f"{first['distance']:.3g} s")
+    moved = first["delay"] - other["delay"]
+    if moved > tolerance * tau:
+        raise MetaError(f"the first slave's delay after the master rises {moved * 1e12:+.1f} ps toward balance "
+                        f"between the runs {other['distance']:.3g} s and {first['distance']:.3g} s from it, more "
+                        f"than {tolerance:g} of tau ({tau * 1e12:.1f} ps)")
+    return {"c": first["tcq"] + tau * math.log(first["distance"]), "delay": first["delay"], "moved": moved,
+            "points": len(points), "nearest": first["distance"]}
 
 
-def window_t0(c, tau):
-    """Width of data time, both sides of balance, in which the first slave has not crossed half VDD t after
-    the CLK edge: T0 exp(-t / tau), with T0 = 2 exp(c / tau)."""
-    return 2 * math.exp(c / tau)
+def window_t0(cs, tau):
+    """Width of data time, over the sides of balance on which the first slave resolves, in which it is still
+    within half of VDD of its balance t after the CLK edge: T0 exp(-t / tau), with T0 the sum of exp(c / tau)
+    over those sides."""
+    return sum(math.exp(c / tau) for c in cs)
 
 
 # SECOND STAGE
@@ -464,12 +561,17 @@ def follow(time, deviation, second, vdd, sign):
 
 # THE SAMPLE
 class Sample:
-    def __init__(self, spice, cell, vdd):
+    def __init__(self, spice, cell, vdd, pre=PRE_CYCLE):
         self.spice, self.cell, self.vdd, self.transients = spice, cell, vdd, 0
         self.step = STEP
         self.spec = CELLS[cell]
         self.nodes = self.spec["nodes"]
         self.max_transients = MAX_TRANSIENTS
+        if not (math.isfinite(pre) and pre >= 0):
+            raise MetaError(f"the earlier CLK cycle is {pre!r} s, not zero or a positive time")
+        self.pre = pre
+        self.data_edge = LEAD
+        self.difference = 0.0       # the first slave's pair at its balance point, from slave_balance
 
     def params(self, **values):
         for name, value in values.items():
@@ -494,18 +596,44 @@ class Sample:
         return time, clock, [a - b for a, b in zip(m, mb)], [a - b for a, b in zip(s, sb)]
 
     # MASTER
-    def master(self, edge, offset):
+    def master_params(self, edge, offset, fall=None):
+        """A master run: the data edge, the capturing CLK edge offset after it, and one CLK cycle of self.pre
+        before that edge, so that the first slave's stacks start where a running clock leaves them. fall is
+        the CLK fall after the capturing edge; without it CLK stays high."""
         old = 0 if edge == "rise" else 1
-        self.params(dedge=DATA_EDGE, off=offset, clkon=1, cfall=1.0, dold=old, dnew=1 - old, dback=1.0,
-                    hold1=1, hold2=1, release=RELEASE, f1=old * self.vdd, f2=(1 - old) * self.vdd)
-        self.transient("mflag", MAX_STOP)
-        time, clock, dm, ds = self.pairs()
-        result = read_master(time, clock, dm, ds, self.vdd, 1 if edge == "rise" else -1)
+        if self.pre and self.data_edge + offset - self.pre < CLOCK_RAMP:
+            # a search that strays far below its guess moves the data edge later; only relative times matter
+            self.place(offset)
+        clock = self.data_edge + offset
+        if self.pre:
+            pulse = dict(pon=1, prise=clock - self.pre, pfall=clock - self.pre / 2)
+        else:
+            pulse = dict(pon=0, prise=clock / 3, pfall=2 * clock / 3)
+        if pulse["prise"] < CLOCK_RAMP or clock - pulse["pfall"] < CLOCK_RAMP:
+            raise MetaError(f"an offset of {offset * 1e12:.6g} ps leaves no room for the earlier CLK cycle")
+        return dict(dedge=self.data_edge, off=offset, clkon=1, cfall=1.0 if fall is None else clock + fall,
+                    dold=old, dnew=1 - old, dback=1.0, hold1=1, hold2=1, release=RELEASE,
+                    f1=old * self.vdd, f2=(1 - old) * self.vdd, **pulse)
+
+    def master(self, edge, offset):
+        settings = self.master_params(edge, offset)
+        self.params(**settings)
+        clock = self.data_edge + offset
+        self.transient("mflag", clock + AFTER_EDGE)
+        time, clock_wave, dm, ds = self.pairs()
+        result = read_master(time, clock_wave, dm, ds, self.vdd, 1 if edge == "rise" else -1, self.difference,
+                             start=settings["pfall"] + CLOCK_RAMP)
         result["offset"] = offset
         return result
 
+    def place(self, guess):
+        """The data edge for a search about guess: the earlier CLK cycle starts near START."""
+        self.data_edge = max(self.pre + START - guess, LEAD)
+        return self.data_edge
+
     def edge(self, edge, guess, tau0, prior=None, report=None):
         runs, estimate, doubt = [], None, None
+        data_edge = self.place(guess)
         offset = guess
         while offset is not None:
             runs.append(self.master(edge, offset))
@@ -513,18 +641,23 @@ class Sample:
             if report:
                 r = runs[-1]
                 report(f"   {edge} offset {offset * 1e12:.6f} ps: {'taken' if r['captured'] else 'kept'}, t_m "
-                       f"{'-' if r['t_m'] is None else '%.2f ps' % (r['t_m'] * 1e12)}, clock-to-Q "
-                       f"{'-' if r['tcq'] is None else '%.2f ps' % (r['tcq'] * 1e12)}")
+                       f"{'-' if r['t_m'] is None else '%.2f ps' % (r['t_m'] * 1e12)}, first slave "
+                       f"{'-' if r['tcq'] is None else '%.2f ps' % (r['tcq'] * 1e12)}"
+                       + ("" if r["captured"] else f", closest {r['closest']:+.3f} V"))
             previous, estimate = estimate, locate(runs, tau0, prior)
             if estimate is not None:
                 nearest = min(abs(r["offset"] - estimate) for r in useful(runs))
                 doubt = abs(estimate - previous) if previous is not None else FIRST_DOUBT * nearest
-            offset = next_offset(runs, estimate, doubt)
+            offset = next_offset(runs, estimate, doubt, tau0)
         master = fit_master(runs, estimate)
-        settled = [r for r in runs if not r["captured"] or r["offset"] - estimate >= SETTLED * doubt]
-        slave = fit_slave_tcq(settled, estimate, master["tau"])
-        return {"balance": estimate, "runs": runs, "master": master, "tcq": slave,
-                "t0": window_t0(slave["c"], master["tau"])}
+        sides = {}
+        for side in resolving_sides(runs, estimate):
+            sides["taken" if side else "kept"] = fit_side(side_points(runs, estimate, doubt, side), master["tau"])
+        probe = kept_probe(runs, estimate, doubt, side_points(runs, estimate, doubt, True))
+        return {"balance": estimate, "runs": runs, "master": master, "sides": sides,
+                "windows": {name: math.exp(fit["c"] / master["tau"]) for name, fit in sides.items()},
+                "closest": None if probe is None else probe["closest"], "data_edge": data_edge,
+                "t0": window_t0([fit["c"] for fit in sides.values()], master["tau"])}
 
     # SLAVE
     def slave_balance(self):
@@ -532,7 +665,7 @@ class Sample:
         with the slave on its balance the second stage already reads one value, and only a late resolution
         toward the other one has to reach the second master before CLK rises."""
         data = self.spec["slave"][self.spec["data"]]
-        self.params(clkon=0, dold=data, dnew=data, hold1=1, hold2=0, release=1.0)
+        self.params(clkon=0, pon=0, dold=data, dnew=data, hold1=1, hold2=0, release=1.0)
         lo, hi = 0.0, self.vdd
         found = None
         for step in (SWEEP_COARSE, SWEEP_FINE):
@@ -548,17 +681,28 @@ class Sample:
         self.params(hold1=1, hold2=1, f1=found[0], f2=found[1])
         self.spice.command("op")
         held = self.waves(self.nodes["second"])[0][0]
+        self.difference = found[0] - found[1]
+        self.params(sdiff=self.difference)
         return found, (1 if held < self.vdd / 2 else -1)
 
-    def slave(self, balance, sign):
-        """One transient in two parts. Until SLAVE_PHASE, CLK is low and the first slave diverges from its
-        balance point toward the value that tm1 does not hold yet: its tau, and the delay from its resolution
-        to tm1's half-VDD crossing through the open gate. Then the reference: each data edge (for the reset
-        synchroniser, the release after a short reset) 0.8 ns ahead of its CLK edge, which gives where the
-        master's node pair crosses zero after each data edge and the delay from CLK to cn."""
+    def slave_params(self, balance, sign):
+        """The slave run's start: both slave nodes held half of SLAVE_SPLIT either side of the balance point
+        through one CLK pulse, and released after it with CLK low, toward the value that tm1 does not hold."""
         data = self.spec["slave"][self.spec["data"]]
         split = sign * SLAVE_SPLIT / 2
-        ref = {name: SLAVE_PHASE + at for name, at in REFERENCE.items()}
+        pulse = dict(pon=1 if self.pre else 0, prise=SLAVE_PULSE[0], pfall=SLAVE_PULSE[1])
+        return dict(clkon=1, cfall=1.0, dold=data, dnew=data, dback=1.0, hold1=1, hold2=1, release=SLAVE_RELEASE,
+                    f1=balance[0] + split, f2=balance[1] - split, **pulse)
+
+    def slave(self, balance, sign):
+        """One transient in two parts. For SLAVE_PHASE after its release, CLK is low and the first slave
+        diverges from its balance point toward the value that tm1 does not hold yet: its tau, and the delay
+        from its resolution to tm1's half-VDD crossing through the open gate. Then the reference: each data edge
+        (for the reset synchroniser, the release after a short reset) 0.8 ns ahead of its CLK edge, which gives
+        where the master's node pair crosses zero after each data edge and the delay from CLK to cn."""
+        data = self.spec["slave"][self.spec["data"]]
+        end = SLAVE_RELEASE + SLAVE_PHASE
+        ref = {name: end + at for name, at in REFERENCE.items()}
         if data == 0:
             # data rises into the master, CLK takes it, CLK falls and data falls into the master
             rising, falling = ref["data"], ref["back"]
@@ -567,15 +711,16 @@ class Sample:
             # the data pin is RESET_B: a reset pulse, then the release that the master takes
             rising, falling = ref["data"] + RESET_PULSE, None
             edges = dict(dedge=ref["data"], dback=rising, cfall=1.0, stop=rising + ref["fall"] - ref["data"])
-        self.params(clkon=1, off=rising + ref["rise"] - ref["data"] - edges["dedge"], dedge=edges["dedge"],
-                    cfall=edges["cfall"], dold=data, dnew=1 - data, dback=edges["dback"], hold1=1, hold2=1,
-                    release=1e-12, f1=balance[0] + split, f2=balance[1] - split)
+        settings = self.slave_params(balance, sign)
+        settings.update(off=rising + ref["rise"] - ref["data"] - edges["dedge"], dedge=edges["dedge"],
+                        cfall=edges["cfall"], dnew=1 - data, dback=edges["dback"])
+        self.params(**settings)
         self.transient(None, edges["stop"])
         time, clock, dm, _ = self.pairs()
         s, sb, second, cn = self.waves(*self.nodes["slave"], self.nodes["second"], self.nodes["cn"])
 
         # SLAVE PART
-        part = [i for i, t in enumerate(time) if t <= SLAVE_PHASE]
+        part = [i for i, t in enumerate(time) if SLAVE_RELEASE <= t <= end]
         t_slave = [time[i] for i in part]
         difference = balance[0] - balance[1]
         deviation = [s[i] - sb[i] - difference for i in part]
@@ -586,8 +731,8 @@ class Sample:
         fit["follow"] = follow(t_slave, deviation, [second[i] for i in part], self.vdd, sign)
 
         # REFERENCE PART
-        clock_at = [at for at, d in crossings(time, clock, self.vdd / 2, SLAVE_PHASE) if d > 0]
-        cn_at = [at for at, d in crossings(time, cn, self.vdd / 2, SLAVE_PHASE) if d < 0]
+        clock_at = [at for at, d in crossings(time, clock, self.vdd / 2, end) if d > 0]
+        cn_at = [at for at, d in crossings(time, cn, self.vdd / 2, end) if d < 0]
         if not clock_at or not cn_at:
             raise MetaError("CLK or cn does not switch in the reference")
         delay = cn_at[0] - clock_at[0]
@@ -609,22 +754,23 @@ class Sample:
         return fit
 
 
-def measure(spice, cell, vdd, report=print, max_transients=MAX_TRANSIENTS):
+def measure(spice, cell, vdd, report=print, max_transients=MAX_TRANSIENTS, pre=PRE_CYCLE):
     """Every figure of one sample, in seconds."""
-    sample = Sample(spice, cell, vdd)
+    sample = Sample(spice, cell, vdd, pre)
     sample.max_transients = max_transients
     balance, sign = sample.slave_balance()
     slave = sample.slave(balance, sign)
     guesses, cn = slave["guesses"], slave["cn"]
-    # At the typical corner a 5 ps step left t_m 1.5 ps (3.8 % of tau) off its line within 1e-14 s of balance;
-    # 2.5 ps left 0.15 %. The slave's tau sets the step for the rest of the sample.
+    # At the typical corner a 5 ps step (an eighth of tau) left t_m 1.5 ps (3.8 % of tau) off its line within
+    # 1e-14 s of balance. A twelfth of tau moved tau by 0.1 % and T0 by 0.5 % against a 32nd on the nominal cells
+    # at typ. The slave's tau sets the step for the rest of the sample.
     sample.step = min(STEP, STEP_SHARE * slave["tau"])
     # The second stage's setup is taken as the delay from the first slave's resolution to tm1's half-VDD
     # crossing: the second master must have passed the new value to tm1 by the CLK edge. That leaves out the
     # gate's closing delay after CLK, which helps, and the loop's settling after tm1 crosses, which hurts; a
-    # bisection of the CLK edge (benches/meta_setup.py, seed 1) found the first the larger in each cell and
-    # corner, so the figure errs long (doc/mismatch.rst). The delay less CLK to cn, tried first, read 39 ps
-    # short for arden_rstsync_1 at typ.
+    # bisection of the CLK edge (benches/meta_setup.py) found the first the larger in each cell and corner, so
+    # the figure errs long (doc/mismatch.rst). The delay less CLK to cn, tried first, read 39 ps short for
+    # arden_rstsync_1 at typ.
     setup = slave["follow"]
     report(f"slave balance {balance[0]:.5f} V / {balance[1]:.5f} V, tau {slave['tau'] * 1e12:.2f} ps; tm1 "
            f"{slave['follow'] * 1e12:.1f} ps after s1, CLK to cn {cn * 1e12:.1f} ps, setup {setup * 1e12:.1f} ps")
@@ -633,13 +779,20 @@ def measure(spice, cell, vdd, report=print, max_transients=MAX_TRANSIENTS):
         found = sample.edge(edge, guesses[edge], slave["tau"], prior, report)
         prior = (found["master"]["a"], found["master"]["tau"])
         edges[edge] = found
+        sides = "; ".join(f"{name} side window {found['windows'][name]:.4g} s, delay {fit['delay'] * 1e12:.2f} ps "
+                          f"(moved {fit['moved'] * 1e12:+.2f} ps) over {fit['points']} runs"
+                          for name, fit in found["sides"].items())
+        if "kept" not in found["sides"]:
+            closest = found["closest"]
+            sides += ("; kept side: no settled run" if closest is None else
+                      f"; kept side never within half of VDD of the slave's balance ({-closest:.3f} V short)")
         report(f"{edge}: guess {guesses[edge] * 1e12:.3f} ps, balance {found['balance'] * 1e12:.6f} ps; master tau "
                f"{found['master']['tau'] * 1e12:.2f} ps over {found['master']['points']} runs, residual "
-               f"{found['master']['residual']:.4f} tau, {found['master']['rise']:.2f} tau; first slave "
-               f"{found['tcq']['slope'] * 1e12:.2f} ps per e-fold over {found['tcq']['points']} runs; "
+               f"{found['master']['residual']:.4f} tau, {found['master']['rise']:.2f} tau; first slave: {sides}; "
                f"T0 {found['t0']:.4g} s")
     report(f"transients {sample.transients}")
-    return {"slave": slave, "setup": setup, "edges": edges, "transients": sample.transients}
+    return {"slave": slave, "setup": setup, "edges": edges, "transients": sample.transients,
+            "difference": sample.difference, "sample": sample}
 
 
 # FIGURES
@@ -674,6 +827,10 @@ def main(argv=None):
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--max-transients", type=int, default=MAX_TRANSIENTS,
                         help="for comparisons outside the spec rows only; the rows run with the default")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--pre-cycle", type=float,
+                        help="the CLK cycle before the capturing edge in s, 0 for none; for comparisons outside "
+                             "the spec rows only, which take it from PRE_CYCLES by corner")
     args = parser.parse_args(argv)
     from arden.spice.shared import Shared
 
@@ -691,13 +848,17 @@ def main(argv=None):
         if not math.isfinite(value) or value <= 0:
             report(f"meta: FAILED: {name} is {value}, not a positive number")
             return 1
+    pre = args.pre_cycle if args.pre_cycle is not None else PRE_CYCLES.get(args.corner)
+    if pre is None:
+        report(f"meta: FAILED: no earlier CLK cycle for corner {args.corner!r}; give --pre-cycle")
+        return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
         (out / "deck.sp").write_text(deck(args.header, args.netlist, args.cell, args.vdd))
         spice = Shared(out / "ngspice.log")
         spice.load(out / "deck.sp")
-        found = measure(spice, args.cell, args.vdd, report, args.max_transients)
+        found = measure(spice, args.cell, args.vdd, report, args.max_transients, pre)
         values, edge = figures(found, args.f_clk, args.f_data, with_mtbf)
     except SpiceError as err:
         report(f"meta: FAILED: simulation: {err}")
@@ -711,6 +872,8 @@ def main(argv=None):
     report(f"worse data edge: {edge}")
     for name in names:
         print(f"{name} = {values[name]:.6g}")
+    for side in ("taken", "kept"):
+        print(f"t0_{side}_ps = {found['edges'][edge]['windows'].get(side, 0.0) * 1e12:.6g}")
     print(f"transients = {found['transients']}")
     return 0
 

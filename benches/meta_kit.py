@@ -3,7 +3,7 @@
 Reads the sample folders that `signoff sim` left for one of our benches (each holds the sample's header.spice),
 runs benches/meta.py on the matching kit chain with the same header, and prints one line per sample and the
 range of each figure for both. The kit chain's guesses start further from balance (the guess's lag was fitted
-on our cells), so these runs may use up to 24 transients a sample; our samples keep the rows' 12.
+on our cells), so these runs may use up to 24 transients a sample; our samples keep the rows' 18.
 
     python3 benches/meta_kit.py SIM_FOLDER CELL CHAIN VDD [--workers 8]
 """
@@ -30,7 +30,8 @@ def figures(text):
 
 
 def run_kit(sample, chain, vdd, out):
-    env = dict(os.environ, SIGNOFF_F_CLK="250e6", SIGNOFF_F_DATA="25e6")
+    env = dict(os.environ, SIGNOFF_F_CLK="250e6", SIGNOFF_F_DATA="25e6",
+               SIGNOFF_CORNER=sample.name.rsplit("_sample_", 1)[0])
     run = subprocess.run([sys.executable, str(ROOT / "benches/meta.py"), chain, "--header",
                           str(sample / "header.spice"), "--netlist", str(ROOT / f"build/chain/{chain}.spice"),
                           "--vdd", repr(vdd), "--out", str(out), "--max-transients", "24"],

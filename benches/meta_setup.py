@@ -37,13 +37,12 @@ def main(argv=None):
     difference = balance[0] - balance[1]
     deviation = [sign * (a - b - difference) for a, b in zip(s, sb)]
     resolved = [at for at, d in meta.crossings(time, deviation, vdd / 2, 2e-12) if d > 0][0]
-    data = sample.spec["slave"][sample.spec["data"]]
-    split = sign * meta.SLAVE_SPLIT / 2
 
     def taken(x):
         edge = resolved + x
-        sample.params(clkon=1, dedge=meta.DATA_EDGE, off=edge - meta.DATA_EDGE, cfall=1.0, dold=data, dnew=data, dback=1.0,
-                      hold1=1, hold2=1, release=1e-12, f1=balance[0] + split, f2=balance[1] - split)
+        settings = sample.slave_params(balance, sign)
+        settings.update(dedge=meta.LEAD, off=edge - meta.LEAD)
+        sample.params(**settings)
         sample.transient(None, edge + 700e-12)
         tm1 = sample.waves(sample.nodes["second"])[0]
         return (tm1[-1] - vdd / 2) * sign > 0

@@ -20,38 +20,97 @@ A = 1014 * PS + TAU * math.log(1e-16)   # t_m of 1014 ps at 1e-16 s from balance
 
 # STAND-IN MASTER RUNS
 class Model(meta.Sample):
-    """t_m = A - tau ln|offset - balance| on both sides; the first slave follows FOLLOW later. step quantises
-    the offset as an absolute time would be in ngspice's 6 significant digits."""
+    """t_m = A - tau ln|offset - balance| on both sides; on the taken side the first slave resolves
+    follow(t_m) after the master, and on the kept side it never enters its band. step quantises the offset as an
+    absolute time would be in ngspice's 6 significant digits."""
 
-    def __init__(self, step=0.0, bend=None, tau=TAU, slave_tau=None):
+    def __init__(self, step=0.0, bend=None, tau=TAU, follow=None, balance=BALANCE):
         self.transients, self.step, self.bend, self.tau = 0, step, bend, tau
-        self.slave_tau = slave_tau or tau
+        self.max_transients, self.pre = meta.MAX_TRANSIENTS, meta.PRE_CYCLE
+        self.follow = follow or (lambda t_m: FOLLOW)
+        self.balance = balance
 
     def master(self, edge, offset):
-        if self.transients == meta.MAX_TRANSIENTS:
-            raise meta.MetaError("the sample needs more than 12 transients")
-        self.transients += 1
+        self.transient(None, 0.0)
         at = round(offset / self.step) * self.step if self.step else offset
-        distance = abs(at - BALANCE)
+        distance = abs(at - self.balance)
         if distance == 0:
             distance = 1e-25
         t_m = A - self.tau * math.log(distance)
         if self.bend:
             t_m = self.bend(distance, t_m)
-        captured = at > BALANCE
+        captured = at > self.balance
         return {"captured": captured, "offset": offset, "t_m": t_m if t_m > 20 * PS else None,
-                "tcq": t_m + FOLLOW if captured else None, "clock": 0.0, "end": 1e-9}
+                "tcq": t_m + self.follow(t_m) if captured else None, "closest": None if captured else -0.3,
+                "clock": 0.0, "end": 1e-9}
+
+    def transient(self, flag, stop):
+        if self.transients == self.max_transients:
+            raise meta.MetaError(f"the sample needs more than {self.max_transients} transients")
+        self.transients += 1
 
 
 def test_search_finds_the_balance_and_tau():
     found = Model().edge("rise", BALANCE - 2 * PS, 77 * PS)
     assert found["balance"] == pytest.approx(BALANCE, abs=1e-17)
     assert found["master"]["tau"] == pytest.approx(TAU, rel=1e-3)
-    assert found["tcq"]["slope"] == pytest.approx(TAU, rel=1e-3)
+    # one side resolves: T0 is exp(c / tau) with c = A + FOLLOW, and the kept side was probed near balance. The
+    # nearest run's distance is known to a tenth or better, and to 2 % here.
+    assert found["t0"] == pytest.approx(math.exp((A + FOLLOW) / TAU), rel=0.03)
+    assert list(found["sides"]) == ["taken"] and found["closest"] == -0.3
+
+
+def test_a_delay_that_falls_near_balance_is_taken_from_the_nearest_run():
+    # the slave's delay after the master falls by 30 ps per 100 ps of hover, as in arden_sync2_1 slow sample 7
+    found = Model(follow=lambda t_m: FOLLOW - 0.3 * t_m).edge("rise", BALANCE - 2 * PS, 77 * PS)
+    taken = found["sides"]["taken"]
+    assert taken["moved"] < 0
+    nearest = taken["nearest"]
+    t_m = A - TAU * math.log(nearest)
+    assert found["t0"] == pytest.approx(math.exp((t_m + FOLLOW - 0.3 * t_m + TAU * math.log(nearest)) / TAU),
+                                        rel=0.03)
+
+
+def test_a_delay_that_rises_toward_balance_fails():
+    with pytest.raises(meta.MetaError, match="delay after the master rises"):
+        Model(follow=lambda t_m: FOLLOW + 0.3 * t_m).edge("rise", BALANCE - 2 * PS, 77 * PS)
+
+
+def test_a_balance_just_above_a_former_twin_is_found():
+    # R33: the old grid held low + w k/40 and high - w (1 - k/40) as twins; the golden section between the
+    # neighbours of one twin could only look below it
+    low, high = 300 * PS, 340 * PS
+    twin = low + (high - low) * 13 / 40
+    bounds = [{"offset": low}, {"offset": high}]
+    grid = meta.candidates(low, high, bounds)
+    assert all(b - a > (high - low) * 1e-9 for a, b in zip(grid, grid[1:]))
+    above = min(b for b in grid if b > twin * (1 + 1e-12))
+    balance = twin + 0.3 * (above - twin)
+    runs = [{"offset": balance + s * d, "captured": s > 0, "t_m": A - TAU * math.log(d), "near": True}
+            for s, d in ((1, 1e-13), (1, 1e-14), (-1, 3e-15))]
+    assert meta.best_fit(runs, low, high, runs, TAU) == pytest.approx(balance, abs=1e-3 * (above - twin))
+
+
+def test_a_search_with_its_balance_just_above_a_former_twin():
+    balance = BALANCE + 1e-16
+    found = Model(balance=balance).edge("rise", balance - 2 * PS, 77 * PS)
+    assert found["balance"] == pytest.approx(balance, abs=1e-17)
+    assert found["master"]["tau"] == pytest.approx(TAU, rel=1e-3)
+
+
+@pytest.mark.parametrize("count, free", [(4, False), (5, True)])
+def test_tau_is_fitted_with_the_balance_from_five_runs(monkeypatch, count, free):
+    seen = []
+    monkeypatch.setattr(meta, "best_fit", lambda near, low, high, runs, tau: seen.append(tau) or BALANCE)
+    runs = [{"offset": BALANCE + d, "captured": True, "near": True, "t_m": A - TAU * math.log(d)}
+            for d in (1e-12, 1e-13, 1e-14, 1e-15, 1e-16)[:count]]
+    meta.locate(runs, 77 * PS)
+    assert (seen[-1] is None) == free
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss plan:case:R8_offset_step: with offsets in 10 fs steps the "
-                   "search keeps its runs 68 fs or more from balance and returns tau 2.5 % low instead of failing")
+                   "search's runs land 1 fs to 31 fs from balance and it returns tau 1.4 % high and T0 5 % low "
+                   "instead of failing")
 def test_offsets_below_the_step_fail():
     # an offset that moves in 10 fs steps cannot come nearer balance than 10 fs (R8)
     with pytest.raises(meta.MetaError):
@@ -145,24 +204,70 @@ def test_four_runs_near_balance_are_needed(count, ok):
             meta.fit_master(runs, BALANCE)
 
 
-def tcq_runs(slope):
-    return [{"offset": BALANCE + d, "captured": True, "tcq": 500 * PS - slope * math.log(d / 1e-12)}
-            for d in (1e-12, 1e-13, 1e-14)]
+def side(delays, distances=(1e-14, 1e-13, 1e-12)):
+    """Settled taken runs, nearest first, with the slave's delay after the master given per run."""
+    points = []
+    for d, delay in zip(distances, delays):
+        t_m = A - TAU * math.log(d)
+        points.append({"distance": d, "tcq": t_m + delay, "delay": delay})
+    return points
 
 
-@pytest.mark.parametrize("share, ok", [(0.099, True), (0.101, False), (-0.249, True), (-0.251, False)])
-def test_slave_slope_against_the_master_tau(share, ok):
-    runs = tcq_runs(TAU * (1 + share))
+@pytest.mark.parametrize("rise, ok", [(0.099, True), (0.101, False), (-0.9, True)])
+def test_the_slave_delay_may_not_rise_toward_balance(rise, ok):
+    # the nearest run's delay against its partner's, a factor 10 further: a rise just inside and just past
+    # 0.1 tau, and a large fall
+    points = side([FOLLOW + rise * TAU, FOLLOW, FOLLOW])
     if ok:
-        assert meta.fit_slave_tcq(runs, BALANCE, TAU)["slope"] == pytest.approx(TAU * (1 + share))
+        fit = meta.fit_side(points, TAU)
+        assert fit["c"] == pytest.approx(A + FOLLOW + rise * TAU)
+        assert meta.follow_holds(points, TAU)
     else:
-        with pytest.raises(meta.MetaError, match="from the master's tau"):
-            meta.fit_slave_tcq(runs, BALANCE, TAU)
+        with pytest.raises(meta.MetaError, match="rises"):
+            meta.fit_side(points, TAU)
+        assert not meta.follow_holds(points, TAU)
 
 
-def test_one_taken_run_near_balance_fails():
+@pytest.mark.parametrize("ratio, ok", [(2.7, False), (2.75, True)])
+def test_the_partner_lies_a_factor_e_further(ratio, ok):
+    points = side([FOLLOW, FOLLOW], distances=(1e-14, ratio * 1e-14))
+    if ok:
+        assert meta.fit_side(points, TAU)["points"] == 2
+    else:
+        with pytest.raises(meta.MetaError, match="factor e"):
+            meta.fit_side(points, TAU)
+
+
+def test_a_resolution_that_falls_toward_balance_fails():
+    points = side([FOLLOW, FOLLOW, FOLLOW])
+    points[0]["tcq"] = points[1]["tcq"] - 1 * PS
+    with pytest.raises(meta.MetaError, match="monotonically"):
+        meta.fit_side(points, TAU)
+
+
+def test_one_settled_run_fails():
     with pytest.raises(meta.MetaError, match="fewer than 2"):
-        meta.fit_slave_tcq(tcq_runs(TAU)[:1], BALANCE, TAU)
+        meta.fit_side(side([FOLLOW]), TAU)
+
+
+def test_a_side_with_a_value_that_is_not_finite_fails():
+    points = side([FOLLOW, FOLLOW])
+    points[1]["delay"] = float("nan")
+    with pytest.raises(meta.MetaError, match="not finite"):
+        meta.fit_side(points, TAU)
+
+
+@pytest.mark.parametrize("cs", [(1e-9,), (1e-9, 3e-10), (3e-10, 1e-9)])
+def test_the_window_sums_the_sides_that_resolve(cs):
+    assert meta.window_t0(cs, TAU) == pytest.approx(sum(math.exp(c / TAU) for c in cs))
+
+
+def test_a_kept_side_that_enters_the_band_is_fitted_too():
+    runs = [{"offset": BALANCE + 1e-13, "captured": True, "tcq": 1e-9, "t_m": 5e-10},
+            {"offset": BALANCE - 1e-13, "captured": False, "tcq": 9e-10, "t_m": 5e-10}]
+    assert meta.resolving_sides(runs, BALANCE) == (True, False)
+    runs[1]["tcq"] = None
+    assert meta.resolving_sides(runs, BALANCE) == (True,)
 
 
 # FIGURES: THE LARGER TAU AND THE WORSE EDGE
@@ -287,3 +392,58 @@ def test_the_command_fails_without_its_inputs(tmp_path, capsys):
     assert meta.main(["arden_sync2_1", "--header", str(tmp_path / "none.spice"), "--netlist",
                       str(tmp_path / "none.spice"), "--vdd", "1.2", "--f-clk", "250e6", "--f-data", "25e6",
                       "--out", str(tmp_path)]) == 1
+
+
+# THE TRANSIENT BOUND: counted from the capturing edge (R31)
+class Waves:
+    """ngspice as the bench drives it, with one master run's waveforms: CLK pulses once a cycle before the
+    capturing edge, the master takes the new bit resolve after it, and the first slave 100 ps later."""
+
+    def __init__(self, resolve, vdd=1.08):
+        self.resolve, self.vdd, self.commands, self.stop = resolve, vdd, [], None
+        self.values = {}
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("alterparam"):
+            name, value = text.split(" ", 1)[1].split("=", 1)
+            self.values[name] = float(value)
+        if text.startswith("tran"):
+            self.stop = float(text.split()[2])
+
+    def vector(self, name):
+        clock = self.values["dedge"] + self.values["off"]
+        steps = int(self.stop / 1e-12)
+        time = [k * self.stop / steps for k in range(steps + 1)]
+
+        def ramp(t, at, size):
+            return size * min(max((t - at) / 20e-12 + 0.5, 0.0), 1.0)
+        if name == "time":
+            return time
+        if name == "CLK":
+            return [self.vdd * (ramp(t, self.values["prise"], 1) - ramp(t, self.values["pfall"], 1) + ramp(t, clock, 1))
+                    for t in time]
+        delay = self.resolve + (100e-12 if name.startswith("xdut.s") else 0.0)
+        sign = -1 if name.endswith("b") else 1
+        return [0.6 + sign * (-0.5 + ramp(t, clock + delay, 1.0)) for t in time]
+
+
+@pytest.mark.parametrize("pre", [1e-9, 4e-9])
+@pytest.mark.parametrize("late, ok", [(-10e-12, True), (10e-12, False)])
+def test_a_run_resolves_just_inside_and_past_its_bound(pre, late, ok):
+    spice = Waves(meta.AFTER_EDGE - 100e-12 + late)
+    sample = meta.Sample(spice, "arden_sync2_1", 1.08, pre)
+    sample.place(300e-12)
+    clock = sample.data_edge + 300e-12
+    if ok:
+        assert sample.master("rise", 300e-12)["captured"]
+    else:
+        with pytest.raises(meta.MetaError, match="has not resolved"):
+            sample.master("rise", 300e-12)
+    assert spice.stop == pytest.approx(clock + meta.AFTER_EDGE, abs=1e-15)
+
+
+@pytest.mark.parametrize("pre", [-1e-9, float("nan")])
+def test_an_earlier_cycle_that_is_not_a_time_fails(pre):
+    with pytest.raises(meta.MetaError, match="earlier CLK cycle"):
+        meta.Sample(None, "arden_sync2_1", 1.08, pre)
