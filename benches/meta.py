@@ -57,7 +57,7 @@ RESET_PULSE = 0.8e-9        # reset synchroniser: RESET_B low this long before t
 # BALANCE SEARCH
 BRACKET = 4e-12             # first step from the guessed balance
 LAG = 0.65                  # the write stops this share of the CLK to cn delay after CLK
-NEAREST = 1e-16             # no run is aimed closer to balance than this
+NEAREST = 1e-15             # no run is aimed closer to balance than this
 FIRST_DOUBT = 0.2           # share of the nearest run's distance that the first estimate is trusted to
 SETTLED = 10                # a run is settled when it lies this many times the estimate's last change from balance
 FREE_TAU = 5                # runs near balance from which the estimate fits tau too
@@ -454,6 +454,14 @@ def next_offset(runs, estimate, doubt, tau0, step=BRACKET, nearest=NEAREST):
     farther = points[-1]["distance"] * math.e ** 2
     if farther <= TCQ_FAR:
         return estimate + farther
+    if floor > nearest:
+        return estimate + max(doubt, nearest)
+    # every side holds and the balance is known past the nearest run; only the master's fit is left, and
+    # another run at a distance already taken would not change it
+    try:
+        fit_master(runs, estimate)
+    except MetaError as err:
+        raise MetaError(f"with the runs near balance settled, {err}") from None
     return estimate + max(doubt, nearest)
 
 

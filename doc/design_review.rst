@@ -429,3 +429,72 @@ what now covers them.
      - signoff's goals check on the drawn cells. The synchronisers are drawn
        at 68 and 64 sites (109.67 and 103.22 um2), so both goals stay in the
        pending list with their measured areas.
+   * - R28
+     - The brute-force window of the extracted ``arden_sync2_1`` at slow
+       without mismatch read 0.27 to 0.34 times the bench's formula. The kept
+       side never resolves, so the factor 2 of T0 counted a side that does
+       not exist, and the first slave is cut off mid-write when CLK falls.
+       With no earlier CLK pulse the slave's write-stack node started near
+       0 V instead of about 0.48 V, and T0 read low by 1.25 to 2.04 times.
+     - Breaks a requirement (a second simulation must catch a factor of 2).
+     - Every run starts from a running clock, T0 counts only the sides that
+       resolve, and one resolution level serves clock-to-Q, the follow and
+       the setup. The brute-force window is the figure's second simulation
+       in CI, held to a band no wider than a factor of 2 end to end.
+     - ``make meta-window`` in ``make test`` (``benches/meta_window.py``)
+       and its planted windows at 2 and 0.5 times in
+       ``tests/test_meta_window.py``. The earlier cycle's effect per cell
+       and edge is in ``doc/mismatch.rst`` (Running clock).
+   * - R29
+     - 4 of the 80 samples of the CI rows and 10 of the 800 of
+       ``make mc200`` printed failed measures: the first slave's clock-to-Q
+       slope 26 to 29 % below the master's tau, or more than 12 transients.
+     - Breaks a requirement (the rows cannot pass).
+     - The slope bound is replaced by one on the slave's delay after the
+       master's resolution, which may fall near balance but not rise by
+       more than 0.1 tau. The transient bound is 18, with its cost in
+       ``doc/mismatch.rst``.
+     - The metastability rows at 20 samples in CI and at 200 in
+       ``make mc200``, and the stand-in cases of ``tests/test_meta.py``
+       (a delay that falls, one that rises, just inside and past the
+       bound).
+   * - R30
+     - With the running clock and a one-sided T0 the brute-force window
+       read 2.03 to 2.30 times below the bench's, because the bench's T0
+       comes from runs with CLK held high. A band of "within a factor of 2"
+       would fail a sound bench and could not catch one wrong by just under
+       2.
+     - Breaks a requirement.
+     - The band is 1.4 to 2.8, placed on the bias that ``doc/mismatch.rst``
+       states with its cause.
+     - ``make meta-window`` and the planted windows at 2 and 0.5 times,
+       which fall outside the band from any ratio inside it.
+   * - R31
+     - A running clock of one 4 ns cycle put the capturing edge at 4.44 ns,
+       past the bench's stop at 5 ns from t = 0.
+     - Breaks a requirement (every slow sample would fail).
+     - Each master run stops 4.5 ns after its capturing edge. The earlier
+       cycle is 1 ns at slow, where T0 came within 1.7 % of a 4 ns cycle,
+       and 2 ns at typ, where 1 ns read up to 5.0 % low.
+     - ``test_a_run_resolves_just_inside_and_past_its_bound`` with earlier
+       cycles of 1 and 4 ns, and the metastability rows in CI.
+   * - R32
+     - A 4 ns earlier cycle would raise the metastability rows to about 19
+       core-minutes against the spec stage's 14, and a brute force over
+       both edges with the step halved to about 6 against 2.
+     - Costs margin.
+     - An earlier cycle of 1 ns at slow and 2 ns at typ, the step a twelfth
+       of the slave's tau, and the brute force on the printed edge only.
+     - The stage times of the clean-clone run in ``doc/mismatch.rst``
+       (Cost) and the pending list where a line is exceeded.
+   * - R33
+     - ``candidates()`` held exact twin grid points, so the golden section
+       about one twin could only look below it. The nominal
+       ``arden_rstsync_1`` at slow stopped on a balance 12 fs low and read
+       tau 79.47 ps against 76.77 ps by bisection.
+     - Costs margin.
+     - Each grid point appears once, and balance, intercept and tau are
+       fitted together only from five runs.
+     - ``test_a_balance_just_above_a_former_twin_is_found``,
+       ``test_a_search_with_its_balance_just_above_a_former_twin`` and
+       ``test_tau_is_fitted_with_the_balance_from_five_runs``.

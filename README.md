@@ -12,7 +12,7 @@ The library so far holds `arden_inv_1` (3 sites, 4.84 um2) and `arden_tap_1` (2 
 | `make taus` | measures the master and slave loop time constants of `arden_dfrq_1` and the kit's sg13g2_dfrbpq_1 on the schematics at the typical and slow corners |
 | `make sync-taus`, `make margin`, `make stick` | the synchronisers' loop taus, their static write and reset margins by bisection, and the stick count of their schematics |
 | `make taus-extracted`, `make tcq-slope` | the same loops after extraction, with sg13g2_dfrbp_1; the master tau again from the slope of clock-to-Q, and setup by a 10 % push-out |
-| `make test` | what CI runs: builds the cells, extracts and characterises them, writes Liberty and Verilog, routes the row block, runs pytest, holds the synchronisers' first-stage loops to 68 ps at slow on the schematic (`make loop-budget`), decides their 1.2 write and reset margins (`make margin-check`), checks that no input pin draws static current (`make pin-current`), runs `signoff run signoff/arden.toml` and prints the pending list |
+| `make test` | what CI runs: builds the cells, extracts and characterises them, writes Liberty and Verilog, routes the row block, runs pytest, holds the synchronisers' first-stage loops to 68 ps at slow on the schematic (`make loop-budget`), decides their 1.2 write and reset margins (`make margin-check`), checks that no input pin draws static current (`make pin-current`), holds the metastability bench's failure window to a brute-force bisection of the data offset (`make meta-window`), runs `signoff run signoff/arden.toml` and prints the pending list |
 
 More targets serve development: `make update-views` copies the built LEF, Liberty and Verilog into the committed folders; `make compare` characterises the nearest kit cells with our characteriser, sets each synchroniser beside two sg13g2_dfrbpq_1 in series, and writes `doc/compare.rst`; `make mc200` runs the Monte Carlo benches of the spec rows with 200 samples through `signoff sim` (the clock-to-Q spread at typ, the metastability benches at typ and slow) and leaves their tables and histograms in `build/mc200`; and `make meta-kit` runs the metastability benches with 20 samples beside the same benches on two sg13g2_dfrbpq_1 in series (`doc/mismatch.rst`).
 
