@@ -451,13 +451,17 @@ def next_offset(runs, estimate, doubt, tau0, step=BRACKET, nearest=NEAREST):
     points = side_points(runs, estimate, doubt, True)
     if False not in resolving_sides(runs, estimate) and kept_probe(runs, estimate, doubt, points) is None:
         return estimate - points[0]["distance"]
+    # the sides hold, so the master's fit is what is left: widen its span nearer balance, then further out
+    closer = points[0]["distance"] / math.e ** 2
+    if closer >= floor:
+        return estimate + closer
     farther = points[-1]["distance"] * math.e ** 2
     if farther <= TCQ_FAR:
         return estimate + farther
     if floor > nearest:
         return estimate + max(doubt, nearest)
-    # every side holds and the balance is known past the nearest run; only the master's fit is left, and
-    # another run at a distance already taken would not change it
+    # the balance is known past the nearest run, and another run at a distance already taken would not change
+    # the fit
     try:
         fit_master(runs, estimate)
     except MetaError as err:
