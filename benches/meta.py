@@ -57,7 +57,7 @@ RESET_PULSE = 0.8e-9        # reset synchroniser: RESET_B low this long before t
 # BALANCE SEARCH
 BRACKET = 4e-12             # first step from the guessed balance
 LAG = 0.65                  # the write stops this share of the CLK to cn delay after CLK
-NEAREST = 1e-15             # no run is aimed closer to balance than this
+NEAREST = 1e-14             # no run is aimed closer to balance than this
 FIRST_DOUBT = 0.2           # share of the nearest run's distance that the first estimate is trusted to
 SETTLED = 10                # a run is settled when it lies this many times the estimate's last change from balance
 FREE_TAU = 5                # runs near balance from which the estimate fits tau too
@@ -451,13 +451,22 @@ def next_offset(runs, estimate, doubt, tau0, step=BRACKET, nearest=NEAREST):
     points = side_points(runs, estimate, doubt, True)
     if False not in resolving_sides(runs, estimate) and kept_probe(runs, estimate, doubt, points) is None:
         return estimate - points[0]["distance"]
-    # the sides hold, so the master's fit is what is left: widen its span nearer balance, then further out
+    # the sides hold, so the master's fit is what is left: widen its span nearer balance, then further out,
+    # then fill its widest gap
     closer = points[0]["distance"] / math.e ** 2
     if closer >= floor:
         return estimate + closer
     farther = points[-1]["distance"] * math.e ** 2
     if farther <= TCQ_FAR:
         return estimate + farther
+    distances = sorted(abs(r["offset"] - estimate) for r in useful(runs)
+                       if floor <= abs(r["offset"] - estimate) <= MASTER_FAR)
+    gaps = [(b / a, a, b) for a, b in zip(distances, distances[1:])]
+    if gaps and max(gaps)[0] > math.e ** 2:
+        _, a, b = max(gaps)
+        return estimate + math.sqrt(a * b)
+    if distances and distances[-1] * math.e ** 2 <= MASTER_FAR:
+        return estimate + distances[-1] * math.e ** 2
     if floor > nearest:
         return estimate + max(doubt, nearest)
     # the balance is known past the nearest run, and another run at a distance already taken would not change
