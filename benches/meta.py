@@ -432,14 +432,23 @@ def next_offset(runs, estimate, doubt, tau0, step=BRACKET, nearest=NEAREST):
         sign = 1 if side else -1
         points = side_points(runs, estimate, doubt, side)
         if not points:
-            return estimate + sign * TCQ_FAR / 2
+            # a kept side resolves only near balance: start where a run of it first entered the band
+            entered = [side_distance(r, estimate) for r in runs if r["captured"] == side and r["tcq"] is not None
+                       and 0 < side_distance(r, estimate) <= TCQ_FAR]
+            target = min([TCQ_FAR / 2] + entered)
+            if target >= floor:
+                return estimate + sign * target
+            return estimate + max(doubt, nearest)
         if follow_holds(points, tau):
             continue
         other = partner(points)
         farther = points[0]["distance"] * math.e ** 2
-        if other is None and farther <= TCQ_FAR:
+        # a kept run further out may not enter the band at all, so the kept side takes its partner nearer in
+        if other is None and side and farther <= TCQ_FAR:
             return estimate + sign * farther
         closer = points[0]["distance"] / math.e ** 2
+        if closer < floor <= points[0]["distance"] / (1.01 * math.e):
+            closer = floor
         if closer >= floor:
             return estimate + sign * closer
         if floor > nearest:
@@ -448,6 +457,8 @@ def next_offset(runs, estimate, doubt, tau0, step=BRACKET, nearest=NEAREST):
             raise MetaError(f"the first slave's delay after the master rises by "
                             f"{(points[0]['delay'] - other['delay']) * 1e12:.1f} ps from the run "
                             f"{other['distance']:.3g} s to the run {points[0]['distance']:.3g} s from balance")
+        raise MetaError(f"the {'taken' if side else 'kept'} side has one settled run on which the first slave "
+                        f"resolves, {points[0]['distance']:.3g} s from balance, and no room for a second")
     points = side_points(runs, estimate, doubt, True)
     if False not in resolving_sides(runs, estimate) and kept_probe(runs, estimate, doubt, points) is None:
         return estimate - points[0]["distance"]

@@ -18,7 +18,7 @@ LATER = 0.2e-9              # the second reading time at the first period, for t
 RESOLUTION = 5e-19          # both ends of each window to below 1e-18 s
 FAR = 1e-11                 # the taken side is new this far from balance
 KEPT_PROBES = (1e-16, 1e-14, 1e-12)
-MAX_RUNS = 80               # transients of one bisection
+MAX_RUNS = 100              # transients of one bisection
 BAND = (1.4, 2.8)           # bench window over brute-force window (doc/mismatch.rst, Second methods)
 STEP_MOVE = 0.05            # halving the step moves the window by at most this share
 SLAVE_AGREE = 0.05          # the slave's tau from the windows against the bench's divergence figure
@@ -184,6 +184,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="slow_1p08V_125C")
     parser.add_argument("--f-clk", type=float, default=250e6)
     parser.add_argument("--out", type=Path, default=ROOT / "build/meta_window")
+    parser.add_argument("--pre-cycle", type=float,
+                        help="the bench's earlier CLK cycle in s, for comparisons; the stage takes the corner's")
     args = parser.parse_args(argv)
     from arden.spice.shared import Shared
 
@@ -204,10 +206,10 @@ def main(argv=None):
         spice.load(args.out / "deck.sp")
 
         # BENCH
-        if args.corner not in meta.PRE_CYCLES:
+        pre = args.pre_cycle if args.pre_cycle is not None else meta.PRE_CYCLES.get(args.corner)
+        if pre is None:
             raise WindowError(f"the bench has no earlier CLK cycle for {args.corner}")
-        found = meta.measure(spice, args.cell, corner.vdd, lambda line: report("bench: " + line),
-                             pre=meta.PRE_CYCLES[args.corner])
+        found = meta.measure(spice, args.cell, corner.vdd, lambda line: report("bench: " + line), pre=pre)
         values, edge = meta.figures(found, args.f_clk, args.f_clk, with_mtbf=False)
         fit = found["edges"][edge]
         tau_master, tau_slave, setup, t0 = fit["master"]["tau"], found["slave"]["tau"], found["setup"], fit["t0"]

@@ -24,11 +24,12 @@ class Model(meta.Sample):
     follow(t_m) after the master, and on the kept side it never enters its band. step quantises the offset as an
     absolute time would be in ngspice's 6 significant digits."""
 
-    def __init__(self, step=0.0, bend=None, tau=TAU, follow=None, balance=BALANCE):
+    def __init__(self, step=0.0, bend=None, tau=TAU, follow=None, balance=BALANCE, kept_band=None):
         self.transients, self.step, self.bend, self.tau = 0, step, bend, tau
         self.max_transients, self.pre = meta.MAX_TRANSIENTS, meta.PRE_CYCLE
         self.follow = follow or (lambda t_m: FOLLOW)
         self.balance = balance
+        self.kept_band = kept_band      # a kept run this near balance leaves the slave in its band
 
     def master(self, edge, offset):
         self.transient(None, 0.0)
@@ -40,9 +41,10 @@ class Model(meta.Sample):
         if self.bend:
             t_m = self.bend(distance, t_m)
         captured = at > self.balance
+        enters = captured or (self.kept_band is not None and distance <= self.kept_band)
         return {"captured": captured, "offset": offset, "t_m": t_m if t_m > 20 * PS else None,
-                "tcq": t_m + self.follow(t_m) if captured else None, "closest": None if captured else -0.3,
-                "clock": 0.0, "end": 1e-9}
+                "tcq": t_m + self.follow(t_m) if enters else None,
+                "closest": None if captured else (0.05 if enters else -0.3), "clock": 0.0, "end": 1e-9}
 
     def transient(self, flag, stop):
         if self.transients == self.max_transients:
@@ -69,6 +71,16 @@ def test_a_delay_that_falls_near_balance_is_taken_from_the_nearest_run():
     t_m = A - TAU * math.log(nearest)
     assert found["t0"] == pytest.approx(math.exp((t_m + FOLLOW - 0.3 * t_m + TAU * math.log(nearest)) / TAU),
                                         rel=0.03)
+
+
+def test_a_kept_side_that_resolves_near_balance_adds_its_window():
+    # as in a transmission-gate flip-flop, whose slave follows its master while CLK is high: kept runs within
+    # 2e-13 s of balance leave the first slave in its band
+    found = Model(kept_band=2e-13).edge("rise", BALANCE - 2 * PS, 77 * PS)
+    assert set(found["sides"]) == {"taken", "kept"}
+    window = math.exp((A + FOLLOW) / TAU)
+    assert found["windows"]["kept"] == pytest.approx(window, rel=0.03)
+    assert found["t0"] == pytest.approx(2 * window, rel=0.03)
 
 
 def test_a_delay_that_rises_toward_balance_fails():

@@ -116,10 +116,10 @@ def test_the_band_just_inside_and_past_each_end(ratio, ok):
 
 @pytest.mark.parametrize("planted", [2.0, 0.5])
 def test_a_bench_window_doubled_or_halved_fails(planted):
-    # the nominal run at 1.0 ns: bench 1.611e-13 s against 7.484e-14 s by brute force
-    assert meta_window.judge(1.611e-13 / 7.484e-14) == pytest.approx(2.153, rel=1e-3)
+    # the nominal run at 1.0 ns: bench 1.611e-13 s against 7.48e-14 s by brute force
+    assert meta_window.judge(1.611e-13 / 7.48e-14) == pytest.approx(2.154, rel=1e-3)
     with pytest.raises(meta_window.WindowError, match="outside"):
-        meta_window.judge(planted * 1.611e-13 / 7.484e-14)
+        meta_window.judge(planted * 1.611e-13 / 7.48e-14)
 
 
 @pytest.mark.parametrize("ratio", [float("nan"), 0.0, -2.0])
