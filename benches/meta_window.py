@@ -210,7 +210,7 @@ def main(argv=None):
         if pre is None:
             raise WindowError(f"the bench has no earlier CLK cycle for {args.corner}")
         found = meta.measure(spice, args.cell, corner.vdd, lambda line: report("bench: " + line), pre=pre)
-        values, edge = meta.figures(found, args.f_clk, args.f_clk, with_mtbf=False)
+        _, edge = meta.figures(found, args.f_clk, args.f_clk, with_mtbf=False)
         fit = found["edges"][edge]
         tau_master, tau_slave, setup, t0 = fit["master"]["tau"], found["slave"]["tau"], found["setup"], fit["t0"]
         report(f"bench, {edge} edge: T0 {t0 * 1e12:.1f} ps, master tau {tau_master * 1e12:.2f} ps, slave tau "

@@ -474,8 +474,11 @@ what now covers them.
        past the bench's stop at 5 ns from t = 0.
      - Breaks a requirement (every slow sample would fail).
      - Each master run stops 4.5 ns after its capturing edge. The earlier
-       cycle is 1 ns at slow, where T0 came within 1.7 % of a 4 ns cycle,
-       and 2 ns at typ, where 1 ns read up to 5.0 % low.
+       cycle is 2 ns at typ, where 1 ns read T0 up to 5.1 % below a 4 ns
+       cycle, and 1 ns at slow, where the brute-force window came within
+       0.9 % of a 1.5 ns cycle. At slow the nominal cell fails the bench's
+       master fit with a 4 ns cycle, so that comparison is on the pending
+       list.
      - ``test_a_run_resolves_just_inside_and_past_its_bound`` with earlier
        cycles of 1 and 4 ns, and the metastability rows in CI.
    * - R32

@@ -142,7 +142,8 @@ Method
 header (the kit's mismatch sections and the seed) and the extracted cell. It loads both into one ngspice
 instance through the shared library (``arden/spice/shared.py``), so every analysis of the sample sees the
 same devices, and changes only parameters between them (``alterparam`` and ``reset``). Every master transient
-stops on a flag source once master and slave have resolved, and a sample may use at most 12 transients.
+stops on a flag source once master and slave have resolved, at the latest 4.5 ns after its capturing CLK
+edge, and a sample may use at most 18 transients.
 
 .. list-table::
    :header-rows: 1
@@ -154,83 +155,152 @@ stops on a flag source once master and slave have resolved, and a sample may use
      - two DC sweeps of a source switched onto s1, CLK low (5 mV, then 0.1 mV about the crossing)
      - the first slave's balance point, where the forcing current crosses zero upward, as in
        ``benches/latch_tau.py``; then an operating point with both slave nodes held there, for the value that
-       the second stage's tm1 reads while the slave sits on its balance
+       tm1 reads while the slave sits on its balance
    * - slave and reference run
-     - one transient of 3.8 ns. Until 1.5 ns CLK is low and s1 and s1b
-       start 1 mV apart about their balance, toward the value that tm1 does not hold yet. Then each data edge
-       comes 0.8 ns ahead of its CLK edge (for the reset synchroniser, a release after 0.8 ns of reset)
+     - one transient. s1 and s1b are held 1 mV apart about their balance, toward the value that tm1 does not
+       hold yet, through one CLK pulse (0.1 to 0.6 ns), and released at 1.2 ns, when the internal clock cp is
+       low again. For 1.5 ns CLK stays low. Then each data edge comes 0.8 ns ahead of its CLK edge (for the
+       reset synchroniser, a release after 0.8 ns of reset)
      - the slave's tau by divergence (10 to 200 mV); the delay from the slave's resolution (its node pair
        half of VDD from balance) to tm1 at half VDD; where the master's node pair crosses zero after each
        data edge, and the CLK to cn delay. Each edge's first guess is that crossing less 0.65 of the delay
    * - master runs
-     - transients with the CLK edge at an offset of its own after the data edge, the slave held at the old
-       value until 20 ps; step at most a sixteenth of the slave's tau and 5 ps
+     - transients in which CLK runs one earlier cycle (1 ns at slow, 2 ns at typ, half of it high) and then
+       rises at an offset of its own after the data edge; step at most a twelfth of the slave's tau and 5 ps
      - for each run, whether the first stage took the new bit, the master's resolution time t_m (its last
-       crossing of half VDD) and, when taken, clock-to-Q of the first slave (its node pair half of VDD toward
-       the new bit)
+       crossing of half VDD) and the first slave's resolution time: when its node pair leaves the band
+       within half of VDD of its balance for the last time, toward the new bit or back to the old one
 
-The master's resolution time lies on one line in ln of the distance to balance, on both sides of it: on
-``arden_sync2_1`` at slow (seed 1, bisected to 1e-17 s) the two sides agree within 0.5 ps from 1e-16 to 1e-11
-s, and t_m follows ``a - tau ln|offset - balance|`` to 0.2 ps over that range. So each run, taken or kept,
-places the balance point, and the search needs no bracket of 1e-13 s:
+The earlier cycle puts the slave's write-stack nodes where the bank leaves them. Without it the node between
+the clock and data devices of the slave's stacks starts near 0 V instead of about 0.48 V, and the slave flips
+sooner after the master resolves, so T0 reads low. One resolution level, half of VDD from the slave's balance,
+serves the slave's resolution in the master runs, the follow delay of the second stage and its setup.
 
-- After two runs near balance it fits the balance with tau fixed (the other edge's, or for the first edge the
-  slave's), from three runs tau as well. A kept side may resolve from its own intercept (``arden_rstsync_1``
-  does), which the fit allows from five runs; runs more than 10 ps from the estimate drop out once two others
-  remain.
-- While the estimate still moves, the next run goes to the estimate plus its last change, from the taken side.
-  Once a tenth of the range to 1 ps allows it, the search places taken runs instead: 0.5 ps from balance, then
-  a factor e squared nearer or further than those already settled, so that no two runs repeat a distance.
-- The search ends when four runs within 10 ps of balance span at least three tau and leave the line by at most
-  3 % of tau, and two taken runs within 1 ps of balance, each at least ten times the estimate's last change
-  from it, lie a factor e apart.
-- At the typical corner a 5 ps step left t_m 1.5 ps (3.8 % of tau) off its line within 1e-14 s of balance and
-  the search never ended; 2.5 ps left 0.15 %. So the master runs use a sixteenth of the slave's tau.
+The master's resolution time lies on one line in ln of the distance to balance, on both sides of it, so each
+run, taken or kept, places the balance point:
+
+- After two runs near balance the search fits the balance with tau fixed (the other edge's, or for the first
+  edge the slave's); from five runs tau is fitted as well, and so is a separate intercept for the kept side
+  where both sides have runs. Runs more than 10 ps from the estimate drop out once two others remain. The
+  balance is found by a golden section about the best point of a grid that is dense in ln of the distance to
+  both ends of the bracket, and in which each point appears once.
+- While the estimate still moves, the next run goes to the estimate plus its last change, from the taken
+  side. Once a tenth of the range to 1 ps allows it, the search places settled runs (at least ten times the
+  estimate's last change from balance, and at least 1 fs): on each side where the first slave resolves, a
+  factor e squared nearer than the nearest until the slave's delay after the master holds (below), and one
+  kept run about as near as the nearest settled taken run, which shows whether the kept side resolves.
+- The search ends when the master's fit holds (four runs within 10 ps of balance span at least three tau and
+  leave the line by at most 3 % of tau, rising monotonically toward balance on each side) and every resolving
+  side holds. A sample whose runs near balance are settled while the master's fit still fails stops with that
+  reason.
 
 From the runs:
 
-- The master's tau is the slope of that fit (CLK high). The first slave's clock-to-Q, over the settled taken
-  runs within 1 ps of balance, must rise monotonically toward balance with a slope no more than 10 % above the
-  master's tau and no more than 25 % below it. T0 = 2 exp(c / tau) comes from the taken run nearest balance,
-  with clock-to-Q = c - tau ln(distance), and is extrapolated with the master's tau. In ``arden_rstsync_1`` the
-  slave's slope reads 12 to 29 % below its master's, so the lower side is the wider one: a smaller slope makes
-  the extrapolation conservative, a larger one optimistic. The first version held both sides to 10 % and
-  refused every sample of the reset synchroniser; the 25 % was set after the first samples, and three of the
-  80 samples below miss it (listed).
-- The second stage's setup is the delay from the slave's resolution to tm1's half-VDD crossing: the second
-  master must have passed the new value to tm1 by the CLK edge. That leaves out the gate's closing delay after
-  CLK, which helps, and the loop's settling after tm1 crosses, which hurts; the comparison below found the
-  first the larger in each cell and corner, so the figure errs long. The first version subtracted the CLK to
-  cn delay and read 39 ps short for ``arden_rstsync_1`` at typ. In some samples tm1 sits so near half VDD
-  with the slave on its balance that the slave run's 0.5 mV split already puts it on the new side (seed 34 of
-  ``arden_sync2_1`` at typ reads 0.567 V of 1.2 V there); the second stage then reads the new value as the
-  slave leaves balance, and the setup is taken as zero; so is a tm1 that crosses before the slave has
-  resolved (222 ps before in seed 26 of ``arden_rstsync_1`` at slow), rather than lending the slave the time.
-  The first version, which took the side from the DC sweep, failed 23 of the 800 samples of ``make mc200``
-  this way.
-- A fit that cannot be made, or a sample that needs more than 12 transients, prints each figure as
+- The master's tau is the slope of that fit (CLK high).
+- On each side the first slave leaves its band a delay after the master resolves. While the master hovers
+  near balance the slave's stacks are both half on and pull the slave toward its own balance, so that delay
+  falls the longer the master hovers (by up to 25 ps between the two settled runs nearest balance in
+  ``make mc200``). The
+  side's resolution time is taken as c - tau ln(distance) with the master's tau and c from the settled run
+  nearest balance. That bounds the window from above as long as the delay does not grow nearer balance, so
+  the bench refuses a delay that rises by more than 0.1 tau from a settled run a factor e or more further out.
+  It also refuses a resolution time that does not rise monotonically toward balance.
+- T0 is the sum of exp(c / tau) over the sides on which the first slave resolves. On every sample so far only
+  the taken side resolves: on the kept side the first slave stays more than half of VDD from its balance (the
+  least margin is given below), so the kept side adds nothing, and the factor 2 of the first version, which
+  counted both sides, is gone.
+- The second stage's setup is the delay from the slave's resolution to tm1's half-VDD crossing, as before: the
+  second master must have passed the new value to tm1 by the CLK edge. That leaves out the gate's closing
+  delay after CLK, which helps, and the loop's settling after tm1 crosses, which hurts. A tm1 that sits on the
+  new side with the slave on its balance, or crosses before the slave resolves, gives a setup of zero.
+- A fit that cannot be made, or a sample that needs more than 18 transients, prints each figure as
   ``failed``, which signoff reads as no value, so the row fails. A simulation that fails makes the command exit
   non-zero.
 - ``benches/meta_failure.py`` turns T0, both taus and the setup into the failure fraction per data transition,
   ``T0 f_clk exp(-t_high / tau_master - (T - t_high - t_setup) / tau_slave)`` with ``t_high = T / 2``, and
   the slice's MTBF at f_data. ``tau_ps`` is the larger of the two taus. In ``arden_sync2_1`` both data edges
-  are searched and the figures of the edge with the larger failure fraction are printed.
+  are searched and the figures of the edge with the larger failure fraction are printed, with the window of
+  each side (``t0_taken_ps``, ``t0_kept_ps``).
 
 ``tests/test_meta.py`` holds the search, fits and arithmetic on stand-in runs: offsets that move in 100 fs
 steps, a curve that falls back, a bent curve, residuals of 0.029 and 0.031 tau, spans just under and over
-three tau, three and four runs near balance, slave slopes just inside and past both limits, both taus and
-both edges in both orders, unequal, unresolved or not finite waveforms, tm1's delay in both directions, tm1
-already on the new side, a tm1 or a slave that never moves, a missing input file, the offset reaching ngspice
-with all its digits, and the failure fraction and MTBF against the formula. ``tests/test_mc_hist.py`` holds
-the histogram script of ``make mc200``. The R8 case,
-offsets in 10 fs steps, does not fail: the search keeps its runs 68 fs or more from balance and returns a tau
-2.5 % low. It stays in as an expected failure and on the pending list.
+three tau, three and four runs near balance, a slave delay that rises by 0.099 and 0.101 tau and one that
+falls, a partner run 2.7 and 2.75 times further out, a balance just above a twin of the former grid, tau
+fixed with four runs and fitted with five, a run that resolves 10 ps inside and past its bound with earlier
+cycles of 1 and 4 ns, both taus and both edges in both orders, unequal, unresolved or not finite waveforms,
+tm1's delay in both directions, tm1 already on the new side, a tm1 or a slave that never moves, a missing input
+file, the offset reaching ngspice with all its digits, and the failure fraction and MTBF against the formula.
+The R8 case, offsets in 10 fs steps, does not fail: the search's runs land 1 to 31 fs from balance and it
+returns tau 1.4 % high and T0 5 % low. It stays in as an expected failure and on the pending list.
+
+Running clock
+-------------
+
+Each master run now starts with one earlier CLK cycle. We ran the bench on the nominal extracted cells
+(``signoff sim ... --samples 0`` for the headers, then ``benches/meta.py --pre-cycle`` with no earlier cycle and
+with cycles of 1, 2 and 4 ns) on 2026-12-24 with the code of commit 955209b. T0 of each edge, in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner, data edge
+     - no earlier cycle
+     - 1 ns
+     - 2 ns
+     - 4 ns
+   * - ``arden_sync2_1``, slow, D rising
+     - 4.253
+     - 6.316
+     - 6.030
+     - no figure (master fit 0.0322 tau off its line)
+   * - ``arden_sync2_1``, slow, D falling
+     - 10.80
+     - 13.54
+     - 13.60
+     - no figure (as above)
+   * - ``arden_rstsync_1``, slow, release
+     - 2.045
+     - 4.578
+     - 4.184
+     - 4.112
+   * - ``arden_sync2_1``, typ, D rising
+     - 4.660
+     - 8.012
+     - 8.182
+     - 8.316
+   * - ``arden_sync2_1``, typ, D falling
+     - 14.76
+     - 19.38
+     - 19.69
+     - 19.93
+   * - ``arden_rstsync_1``, typ, release
+     - 1.955
+     - 4.487
+     - 4.620
+     - 4.727
+
+- At the cycle that each corner uses, the earlier cycle raises T0 by 1.25 to 1.76 times for ``arden_sync2_1``
+  and by 2.24 and 2.36 times for ``arden_rstsync_1``, as review row R28 expected. The bench without it read low.
+- At typ a 1 ns cycle reads 2.8 to 5.1 % below the 4 ns one, and a 2 ns cycle 1.2 to 2.3 % below it, so the bench
+  uses 2 ns at typ.
+- At slow the bench uses 1 ns. The bench's own T0 moves by up to about 10 % between runs of the same netlist,
+  because the nearest run's distance to balance is known to a tenth, so its figures cannot show a 3 % step. The
+  brute-force window (below) can: at slow it reads 7.424e-14 and 2.875e-16 s with a 1.5 ns cycle against
+  7.480e-14 and 2.900e-16 s with 1 ns, 0.8 and 0.9 % apart. With 4 ns the nominal ``arden_sync2_1`` at slow
+  fails the bench's master fit by 0.0322 tau against 0.03, so that comparison has no 4 ns figure (pending).
+- The balance moves by up to 1.6 ps with the cycle (``arden_rstsync_1`` at slow, 1 against 2 ns), because at slow
+  the internal clock cp is still falling 0.3 ns after CLK falls. The balance is a reference of each search, not
+  a figure.
+
+On every sample so far only the taken side resolves. On the kept side the first slave came no nearer its band
+than 0.306 V (``arden_rstsync_1`` at slow, ``make mc200``) and 0.335 V at typ, so ``t0_kept_ps`` is zero and
+the window T0 is the taken side's alone.
 
 Results, 20 samples
 -------------------
 
-The figures come from ``signoff sim signoff/arden.toml BENCH --corner CORNER --samples 20`` on 2026-12-23 with
-the code of the commit that brings this section to this form.
+The figures come from ``signoff sim signoff/arden.toml BENCH --corner CORNER --samples 20`` on 2026-12-24 with
+the code of commit b9cbb2d, the runs that CI's spec rows repeat. Every sample measures.
 
 .. list-table::
    :header-rows: 1
@@ -244,157 +314,126 @@ the code of the commit that brings this section to this form.
      - MTBF, least (years)
      - transients
    * - ``arden_sync2_1``, typ
-     - 19 of 20
-     - 38.72 to 42.49 (sample 14)
-     - 38.60 / 40.05
-     - 49.0 to 128.7
-     - 8.64e-42 (sample 14)
-     - 1.5e26
-     - 9 to 12
+     - 20 of 20
+     - 38.48 to 42.53 (sample 14)
+     - 38.77 / 40.07
+     - 43.9 to 128.7
+     - 6.86e-42 (sample 14)
+     - 1.8e26
+     - 10 to 15
    * - ``arden_sync2_1``, slow
-     - 19 of 20
-     - 71.37 to 80.28 (sample 14)
-     - 71.67 / 74.34
-     - 147.8 to 221.5
-     - 5.67e-22 (sample 14)
-     - 2.2e6
-     - 9 to 11
+     - 20 of 20
+     - 71.22 to 80.31 (sample 14)
+     - 71.70 / 74.18
+     - 141.3 to 221.4
+     - 3.90e-22 (sample 14)
+     - 3.2e6
+     - 10 to 14
    * - ``arden_rstsync_1``, typ
-     - 18 of 20
-     - 40.23 to 45.06 (sample 2)
-     - 41.81 / 40.25
-     - 38.4 to 98.6
-     - 6.49e-41 (sample 2)
+     - 20 of 20
+     - 40.21 to 43.42 (sample 17)
+     - 41.49 / 40.32
+     - 39.9 to 99.5
+     - 5.04e-41 (sample 5)
      - (no row)
-     - 5 to 7
+     - 5 to 8
    * - ``arden_rstsync_1``, slow
      - 20 of 20
-     - 74.40 to 81.61 (sample 17)
-     - 76.92 / 74.91
-     - 91.8 to 175.5
-     - 4.01e-22 (sample 2)
+     - 74.62 to 81.71 (sample 17)
+     - 77.03 / 74.90
+     - 90.7 to 175.9
+     - 4.04e-22 (sample 5)
      - (no row)
-     - 5 to 7
+     - 6 to 9
 
-Every figure that was measured meets its row: tau at most 84 ps, the failure fraction at most 1.58e-21 and
-the slice's MTBF at least 8e5 years. The worst failure fraction, 5.67e-22 at slow, leaves a factor 2.8. The
-stretch row's 55 ps is missed at slow by every sample (71.37 to 80.28 ps), as the review expected (R13).
-Four samples print failed measures, so five rows (all but the stretch row, which gates nothing) stay on the
-pending list:
+Every sample meets its rows: tau at most 84 ps, the failure fraction at most 1.58e-21 and the slice's MTBF at
+least 8e5 years. The worst failure fraction, 4.04e-22 at slow, leaves a factor 3.9. The stretch row's 55 ps is
+missed at slow by every sample, as the review expected (R13). Between the two settled runs nearest balance the
+slave's delay after the master moved by -16.5 to +3.5 ps.
 
-- ``arden_sync2_1`` typ sample 7 and ``arden_rstsync_1`` typ samples 11 and 19: the first slave's clock-to-Q
-  rises 28.2, 29.6 and 28.4 ps per e-fold, 26.9, 26.0 and 28.7 % below the master's tau;
-- ``arden_sync2_1`` slow sample 9: the search needed more than 12 transients (7 runs on its rising D).
-
-Cost: the 20 samples took 172 and 169 CPU-seconds for ``arden_sync2_1`` (typ, slow) and 101 and 104 for
-``arden_rstsync_1``, 9.1 core-minutes for both benches at both corners, measured by ``/usr/bin/time`` around
-``signoff sim``. ``signoff run signoff/arden.toml --only spec``, every spec row with both clock-to-Q spread
-rows and the reset rows, took 667 CPU-seconds (11.1 core-minutes) and 88 s on 8 cores, against the plan's 14
-core-minutes for the spec stage.
+Cost: 235.4 and 192.3 CPU-seconds for ``arden_sync2_1`` (typ, slow) and 154.0 and 134.0 for ``arden_rstsync_1``,
+11.9 core-minutes for both benches at both corners (``/usr/bin/time`` around ``signoff sim``), against 9.1
+before the repair. The same runs on the code of commit 955209b, an hour earlier on an idle machine, took 10.5. The 2 ns cycle at typ and the earlier cycle at slow cost more per
+run, and the step of a twelfth of the slave's tau in place of a sixteenth (which moved tau by 0.1 % and T0 by
+0.5 % against a 32nd on the nominal cells at typ) and the start of every run just before its earlier cycle take
+some of it back.
 
 Results, 200 samples
 --------------------
 
 ``make mc200`` runs the same benches with seeds 1 to 200 through ``signoff sim`` at both corners and leaves
 each table, each sample's logs and a histogram of ``tau_ps`` (text and SVG) in ``build/mc200``. The figures
-come from that target's recipe, run by hand on 2026-12-23 after the views were built, with the code of the
-commit that brings this section to this form. Beside them, the 20-sample runs above (seeds 1 to 20 are the
-first 20 of the 200):
+come from the metastability half of that target's recipe, run by hand on 2026-12-24 from a clone of commit
+b9cbb2d. Seeds 1 to 20 are the 20 samples above.
 
 .. list-table::
    :header-rows: 1
 
    * - cell, corner
-     - samples
      - with figures
      - tau_ps mean / sigma / greatest (ps)
      - fail_fraction, worst
      - samples past a row
    * - ``arden_sync2_1``, typ
-     - 20
-     - 19
-     - 40.42 / 1.17 / 42.49
-     - 8.64e-42
-     - none
-   * -
-     - 200
-     - 199
-     - 40.18 / 1.08 / 43.51
-     - 4.26e-40
+     - 197 of 200
+     - 40.16 / 1.08 / 43.54
+     - 3.41e-40
      - none
    * - ``arden_sync2_1``, slow
-     - 20
-     - 19
-     - 75.17 / 2.43 / 80.28
-     - 5.67e-22
-     - none
-   * -
-     - 200
-     - 196
-     - 74.51 / 2.35 / 82.12
-     - 3.86e-21 (sample 147)
-     - sample 147: fail_fraction 3.86e-21 and MTBF 3.3e5 years
+     - 200 of 200
+     - 74.44 / 2.37 / 82.13
+     - 2.43e-21 (sample 147)
+     - sample 147: fail_fraction 2.43e-21 and MTBF 5.2e5 years
    * - ``arden_rstsync_1``, typ
-     - 20
-     - 18
-     - 42.01 / 1.17 / 45.06
-     - 6.49e-41
-     - none
-   * -
-     - 200
-     - 195
-     - 41.76 / 1.24 / 45.12
-     - 1.81e-40
+     - 198 of 200
+     - 41.69 / 1.15 / 45.09
+     - 3.78e-40
      - none
    * - ``arden_rstsync_1``, slow
-     - 20
-     - 20
-     - 77.60 / 1.96 / 81.61
-     - 4.01e-22
-     - none
-   * -
-     - 200
-     - 200
-     - 77.49 / 2.47 / 85.26
-     - 2.83e-21 (sample 60)
-     - sample 190: tau 85.26 ps; samples 60 and 107: fail_fraction 2.83e-21 and 1.96e-21
+     - 199 of 200
+     - 77.45 / 2.43 / 85.30
+     - 2.18e-21 (sample 60)
+     - sample 190: tau 85.30 ps; sample 107: tau 84.15 ps and fail_fraction 1.71e-21; sample 60:
+       fail_fraction 2.18e-21
 
-- The samples without figures: ``arden_sync2_1`` 1 at typ (clock-to-Q slope) and 4 at slow (samples 9, 23,
-  124 and 157, more than 12 transients); ``arden_rstsync_1`` 5 at typ (samples 11, 19, 26, 67 and 194,
-  clock-to-Q slope 26.0 to 28.7 % below the master's tau).
-- At 200 samples the slow corner misses its rows in three samples of the reset synchroniser and one of the data
-  synchroniser, as review row R24 expected from the 84 ps rows at mean plus about three sigma: the reset
-  synchroniser's tau stands at 77.49 + 3.3 x 2.47 = 85.6 ps. The 20-sample rows of CI pass for these cells;
-  the density step is where the first stages get faster. The worst data-synchroniser sample (147) pairs a
-  master tau of 78.47 ps with a slave tau of 81.76 ps and a setup of 169.2 ps, which the bench takes long.
-- Cost: 22.9 and 25.0 core-minutes for ``arden_sync2_1`` (typ, slow), 15.3 and 16.3 for ``arden_rstsync_1``,
-  79.4 in all, 10.3 minutes on 8 cores.
+- 6 of the 800 samples print failed measures, against 10 before the repair. ``arden_sync2_1`` at typ, samples 76
+  and 178: the master's resolution time leaves its line by 0.055 and 0.032 tau against 0.03, with every run near
+  balance settled, and sample 26: those runs span 2.98 tau against 3. ``arden_rstsync_1`` at typ, sample 108: the
+  slave's delay after the master rises by 5.3 ps (0.13 tau) from the run 7.3e-14 s to the run 8.4e-15 s from
+  balance, which the bench refuses because T0 taken from the nearer run would then be optimistic, and sample 176:
+  the master's line is left by 0.049 tau. At slow, sample 104: by 0.113 tau. Each stays on the pending list.
+- At slow the rows are missed in one sample of the data synchroniser and three of the reset synchroniser, as
+  review row R24 expected from the 84 ps rows at mean plus about three sigma: the reset synchroniser's tau stands
+  at 77.45 + 3.3 x 2.42 = 85.4 ps. The density step is where the first stages get faster. The worst
+  data-synchroniser sample (147) pairs a master tau of 78.50 ps with a slave tau of 81.79 ps.
+- Cost: 40.9 and 30.1 core-minutes for ``arden_sync2_1`` (typ, slow), 25.6 and 22.4 for ``arden_rstsync_1``, 119.0
+  in all, 15.3 minutes on 8 cores (the ``STAGE`` lines of ``tools/stage.py``), against 79.4 before the repair.
 
 tau_ps over the 200 samples, in 1 ps bins:
 
 .. code-block:: text
 
    sync_meta, typ_1p20V_25C
-   tau_ps, 199 samples with a value, 1 failed
-           37 to       38     5  #####
-           38 to       39    20  ####################
-           39 to       40    74  ##########################################################################
-           40 to       41    52  ####################################################
-           41 to       42    37  #####################################
-           42 to       43     9  #########
+   tau_ps, 197 samples with a value, 3 failed
+           37 to       38     4  ####
+           38 to       39    22  ######################
+           39 to       40    70  ######################################################################
+           40 to       41    55  #######################################################
+           41 to       42    36  ####################################
+           42 to       43     8  ########
            43 to       44     2  ##
 
    sync_meta, slow_1p08V_125C
-   tau_ps, 196 samples with a value, 4 failed
+   tau_ps, 200 samples with a value, 0 failed
            68 to       69     1  #
-           69 to       70     4  ####
-           70 to       71     5  #####
-           71 to       72    14  ##############
-           72 to       73    27  ###########################
-           73 to       74    38  ######################################
-           74 to       75    31  ###############################
-           75 to       76    24  ########################
-           76 to       77    26  ##########################
+           69 to       70     3  ###
+           70 to       71     7  #######
+           71 to       72    15  ###############
+           72 to       73    32  ################################
+           73 to       74    34  ##################################
+           74 to       75    33  #################################
+           75 to       76    22  ######################
+           76 to       77    27  ###########################
            77 to       78    14  ##############
            78 to       79     4  ####
            79 to       80     4  ####
@@ -403,71 +442,131 @@ tau_ps over the 200 samples, in 1 ps bins:
            82 to       83     1  #
 
    rstsync_meta, typ_1p20V_25C
-   tau_ps, 195 samples with a value, 5 failed
+   tau_ps, 198 samples with a value, 2 failed
            38 to       39     1  #
            39 to       40    11  ###########
-           40 to       41    48  ################################################
-           41 to       42    52  ####################################################
-           42 to       43    52  ####################################################
-           43 to       44    23  #######################
-           44 to       45     6  ######
-           45 to       46     2  ##
+           40 to       41    43  ###########################################
+           41 to       42    68  ####################################################################
+           42 to       43    48  ################################################
+           43 to       44    21  #####################
+           44 to       45     5  #####
+           45 to       46     1  #
 
    rstsync_meta, slow_1p08V_125C
-   tau_ps, 200 samples with a value, 0 failed
+   tau_ps, 199 samples with a value, 1 failed
            70 to       71     1  #
-           71 to       72     0  
-           72 to       73     5  #####
-           73 to       74     6  ######
-           74 to       75    16  ################
-           75 to       76    36  ####################################
-           76 to       77    22  ######################
-           77 to       78    31  ###############################
-           78 to       79    31  ###############################
-           79 to       80    20  ####################
-           80 to       81    16  ################
-           81 to       82     9  #########
-           82 to       83     3  ###
-           83 to       84     3  ###
-           84 to       85     0  
+           71 to       72     0
+           72 to       73     4  ####
+           73 to       74    10  ##########
+           74 to       75    11  ###########
+           75 to       76    35  ###################################
+           76 to       77    28  ############################
+           77 to       78    27  ###########################
+           78 to       79    36  ####################################
+           79 to       80    15  ###############
+           80 to       81    18  ##################
+           81 to       82     8  ########
+           82 to       83     4  ####
+           83 to       84     0
+           84 to       85     1  #
            85 to       86     1  #
 
 Second methods
 --------------
 
-- Failure fraction and MTBF by hand, ``arden_sync2_1`` at slow, sample 14 (the worst), from its printed
-  T0 = 14720.7 ps, master tau 72.7276 ps, slave tau 80.2789 ps and setup 175.653 ps: T0 f_clk = 3.6802;
-  2000 / 72.7276 = 27.4999 and (2000 - 175.653) / 80.2789 = 22.7251, so the fraction is 3.6802 exp(-50.2250)
-  = 5.668e-22, as printed; the MTBF is 1 / (25e6 x 5.668e-22) s = 2.236e6 years, as printed.
-- Master tau, fit against divergence: ``benches/meta.py`` on the extracted ``arden_sync2_1`` with the kit's
-  slow corner without mismatch fits 71.70 ps (rising D) and 71.64 ps (falling D), against 71.2 ps by
-  divergence from the DC balance point in ``benches/latch_tau.py`` (doc/sync.rst, after extraction): +0.7 %.
-  This is the nominal netlist, not a mismatch sample. The same run's slave divergence reads 74.02 ps against
-  74.0 ps in ``benches/latch_tau.py``, the same method with another forcing; the slave has no second method
-  yet (pending).
-- Second stage's setup: ``benches/meta_setup.py`` bisects, to 1 ps, the CLK edge after the slave's resolution
-  in the slave run until the second master takes the new value. Seed 1:
+Failure window by brute force
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-  .. list-table::
-     :header-rows: 1
+``benches/meta_window.py`` (``make meta-window``, a stage of ``make test``) runs the bench on the nominal
+extracted ``arden_sync2_1`` at slow and then bisects the data offset on the edge that the bench prints (D
+falling). At a shortened period T, with CLK falling T/2 after the capturing edge, the taken side of balance holds
+three zones at T less the bench's setup: the first slave back on the old bit nearest balance (the master resolves
+after CLK falls, when the slave's write has been cut off on the old side), then the band within half of VDD of
+the slave's balance, then the new bit. Both ends of the band are bisected to below 1e-18 s (5e-19 s), and one run
+in its middle must read the band. The kept side is probed 1e-16, 1e-14 and 1e-12 s from balance and must hold
+the old bit. The runs of ``make meta-window`` on 2026-12-24, commit 955209b:
 
-     * - cell, corner
-       - by bisection (ps)
-       - as the bench takes it (ps)
-     * - ``arden_sync2_1``, typ
-       - 54.5
-       - 110.3
-     * - ``arden_sync2_1``, slow
-       - 114.1
-       - 194.7
-     * - ``arden_rstsync_1``, typ
-       - 72.1
-       - 87.5
-     * - ``arden_rstsync_1``, slow
-       - 127.7
-       - 138.3
+.. list-table::
+   :header-rows: 1
 
-  The bench's figure is 10.6 to 80.6 ps long in all four; only seed 1 was bisected.
+   * - period
+     - brute-force window (s)
+     - bench's window (s)
+     - bench over brute force
+   * - 1.0 ns
+     - 7.480e-14 (3.167e-13 to 3.915e-13 s from balance, 74 runs)
+     - 1.611e-13
+     - 2.154
+   * - 1.4 ns
+     - 2.900e-16 (2.007e-14 to 2.036e-14 s from balance, 33 runs)
+     - 6.645e-16
+     - 2.291
+   * - 1.0 ns, step halved to 2.5 ps
+     - 7.511e-14 (+0.43 %, 47 runs)
+     -
+     -
+
+- The bench's window at a period is T0 exp(-(T/2) / tau_master - (T/2 - setup) / tau_slave) from its own
+  figures (T0 13.54 ns, master tau 71.71 ps, slave tau 74.03 ps, setup 176.7 ps).
+- The bench reads about 2 times safe. Its T0 comes from runs with CLK held high, so it misses the slave's write
+  being cut off at CLK fall, which leaves part of the window back on the old bit. The band is therefore placed on
+  that bias, 1.4 to 2.8, a factor of 2 from end to end (R30). A bench window doubled (4.3) or halved (1.08) falls
+  outside it from any ratio inside it; ``tests/test_meta_window.py`` plants both and cases just inside and past
+  each end.
+- The kept side holds the old bit at every probe (the first slave -1.067 to -1.069 V from its balance), so the
+  window is one-sided, as the bench finds.
+- Halving the step moves the window by 0.43 %, inside the stage's 5 %.
+- The stage took 129.8 CPU-seconds (2.16 core-minutes) on 2026-12-24 against its 3.
+
+Slave tau
+~~~~~~~~~
+
+The same bisection at 1.0 ns reads the band a second time, 200 ps later, with CLK already low. The slave then
+regenerates alone, so the window falls as exp(-t / tau_slave): 74.43 ps from the two windows against 74.03 ps
+by the bench's divergence, +0.5 %. The stage fails past 5 %.
+
+Second stage's setup
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/meta_setup.py`` bisects, to 1 ps, the CLK edge after the slave's resolution in the slave run until
+the second master takes the new value. We ran it on 2026-12-24 on the worst sample by failure fraction of each
+cell and corner in ``make mc200``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner, sample
+     - by bisection (ps)
+     - as the bench takes it (ps)
+   * - ``arden_sync2_1``, typ, 147
+     - 63.3
+     - 90.1
+   * - ``arden_sync2_1``, slow, 147
+     - 139.5
+     - 169.7
+   * - ``arden_rstsync_1``, typ, 60
+     - 46.7
+     - 67.5
+   * - ``arden_rstsync_1``, slow, 60
+     - 120.9
+     - 142.0
+
+The bench's figure is 20.8 to 30.2 ps long in each, as it was 10.6 to 80.6 ps long for seed 1 before the repair.
+
+Failure fraction by hand
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``arden_sync2_1`` at slow, sample 14 (the worst of the 20), from its printed T0 = 9436.93 ps, master tau
+72.8772 ps, slave tau 80.307 ps and setup 176.191 ps: T0 f_clk = 2.35923; 2000 / 72.8772 = 27.4434 and
+(2000 - 176.191) / 80.307 = 22.7105, so the fraction is 2.35923 exp(-50.1539) = 3.901e-22, as printed; the MTBF
+is 1 / (25e6 x 3.901e-22) s = 3.249e6 years, as printed.
+
+Master tau against divergence
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the nominal extracted ``arden_sync2_1`` at slow the bench fits 71.54 ps (D rising) and 71.71 ps (D falling),
+against 71.2 ps by divergence from the DC balance point in ``benches/latch_tau.py`` (``doc/sync.rst``, after
+extraction): +0.7 %.
 
 Beside two kit flip-flops
 -------------------------
@@ -479,10 +578,21 @@ seed), on the chain of two sg13g2_dfrbpq_1 that ``arden/timing/chain.py`` writes
 ``sg13g2_dfrbpq_1_chain2_tied`` (first D tied high, RESET_B as the data) beside ``arden_rstsync_1``. The kit
 flip-flop's master pair is net4/net6, its slave pair net5/net2, its inverted clock clkneg, and the second
 flip-flop's net4 stands for tm1. The search's first guess was fitted on our cells and starts 15 to 25 ps from
-the kit's balance, so the kit runs may use 24 transients a sample; ours keep 12.
+the kit's balance, so the kit runs may use 24 transients a sample; ours keep 18.
 
-The figures come from the recipe of ``make meta-kit`` on 2026-12-23, run by hand after the views were built,
-with the code of the commit that adds this section. Ranges over the samples with figures:
+The repaired bench refuses most kit samples. ``benches/meta_kit.py`` on the 20-sample runs above (2026-12-24,
+commit b9cbb2d) measured 0 of 20 samples of ``sg13g2_dfrbpq_1_chain2`` at typ and at slow, and 5 and 3 of 20 of
+``sg13g2_dfrbpq_1_chain2_tied`` (tau 74.1 to 79.1 ps at typ and 138.4 to 162.2 ps at slow). In 72 of the 80
+kit samples the first slave's delay after the master's resolution rises toward balance (by 20.5 and 37.3 ps in
+the first samples at typ and slow), and in 8 the kept side resolves with no room for a second settled run. Both
+follow from the kit flip-flop's slave, a transmission-gate latch that is transparent while CLK is high, so it
+follows its master on either side of balance instead of being written once the master has resolved. The
+bench's model of the first slave holds for our jamb-latch stages and not for that slave, so the comparison
+below stands on the bench before the repair, and the kit chain's figures from the repaired bench stay on the
+pending list.
+
+The figures below come from the recipe of ``make meta-kit`` on 2026-12-23, run by hand after the views were
+built, with the bench before the repair (commit 9f6e71f). Ranges over the samples with figures:
 
 .. list-table::
    :header-rows: 1
@@ -551,7 +661,7 @@ with the code of the commit that adds this section. Ranges over the samples with
      - 8.67e-13
      - (no row)
 
-Our first stages resolve about twice as fast as the kit flip-flop (tau about half at both corners), and at
+On that bench our first stages resolve about twice as fast as the kit flip-flop (tau about half at both corners), and at
 slow their worst failure fraction is about nine orders of magnitude below the kit chain's: a slice of two kit
 flip-flops at 250 MHz and 25 MHz data fails about every 39 s at slow in its worst sample, as architecture
 section 8 estimated from the nominal netlist. The kit's one failed sample, seed 3 of the data chain at typ,
