@@ -28,8 +28,8 @@ from meta_failure import FailureError, fail_fraction, mtbf_years  # noqa: E402
 
 # BENCH CONSTANTS
 PRE_CYCLE = 1e-9            # the CLK cycle before the capturing edge
-# The earlier cycle per corner: the shortest whose T0 came within 3 % of a full 4 ns cycle on the nominal cells
-# (1 ns reads 1.0 to 1.7 % low at slow, but 2.5 to 5.0 % low at typ, where 2 ns reads 1.3 to 2.6 % low)
+# The earlier cycle per corner, from runs on the nominal cells: at typ 1 ns read T0 2.8 to 5.1 % below a 4 ns
+# cycle and 2 ns 1.2 to 2.3 % below it; at slow the brute-force window with 1 ns lay 0.9 % from 1.5 ns
 PRE_CYCLES = {"slow_1p08V_125C": 1e-9, "typ_1p20V_25C": 2e-9}
 START = 0.12e-9             # the earlier cycle rises about this long after t = 0, as each edge's first guess
                             # places it; every picosecond before it costs as much as one after

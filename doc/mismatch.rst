@@ -186,7 +186,7 @@ run, taken or kept, places the balance point:
   both ends of the bracket, and in which each point appears once.
 - While the estimate still moves, the next run goes to the estimate plus its last change, from the taken
   side. Once a tenth of the range to 1 ps allows it, the search places settled runs (at least ten times the
-  estimate's last change from balance, and at least 1 fs): on each side where the first slave resolves, a
+  estimate's last change from balance, and at least 10 fs): on each side where the first slave resolves, a
   factor e squared nearer than the nearest until the slave's delay after the master holds (below), and one
   kept run about as near as the nearest settled taken run, which shows whether the kept side resolves.
 - The search ends when the master's fit holds (four runs within 10 ps of balance span at least three tau and
