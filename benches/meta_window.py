@@ -12,8 +12,7 @@ import meta  # noqa: E402
 from arden.spice.run import KIT, SpiceError, read_corners  # noqa: E402
 from meta_failure import FailureError, fail_fraction  # noqa: E402
 
-PERIODS = (1.0e-9, 1.4e-9)
-HALVED = 1.0e-9             # the period whose bisection is repeated with half the transient step
+PERIODS = (1.0e-9, 1.4e-9)  # the first is read again LATER, and repeated with half the transient step
 LATER = 0.2e-9              # the second reading time at the first period, for the slave's tau
 RESOLUTION = 5e-19          # both ends of each window to below 1e-18 s
 FAR = 1e-11                 # the taken side is new this far from balance
@@ -184,6 +183,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="slow_1p08V_125C")
     parser.add_argument("--f-clk", type=float, default=250e6)
     parser.add_argument("--out", type=Path, default=ROOT / "build/meta_window")
+    parser.add_argument("--periods", type=float, nargs=2, default=PERIODS,
+                        help="the two shortened periods in s, the first also read later and halved")
     parser.add_argument("--pre-cycle", type=float,
                         help="the bench's earlier CLK cycle in s, for comparisons; the stage takes the corner's")
     args = parser.parse_args(argv)
@@ -221,17 +222,18 @@ def main(argv=None):
         brute = Brute(spice, sample, edge, fit["balance"], setup)
 
         # KEPT SIDE
+        periods = tuple(args.periods)
         for distance in KEPT_PROBES:
-            deviation = brute.classify(fit["balance"] - distance, PERIODS[0], [PERIODS[0] - setup])[0]
+            deviation = brute.classify(fit["balance"] - distance, periods[0], [periods[0] - setup])[0]
             if deviation > -corner.vdd / 2:
                 raise WindowError(f"the kept side {distance:g} s from balance leaves the first slave "
-                                  f"{deviation:+.3f} V from its balance at {PERIODS[0] * 1e9:g} ns")
+                                  f"{deviation:+.3f} V from its balance at {periods[0] * 1e9:g} ns")
             report(f"kept side {distance:g} s from balance: the first slave {deviation:+.3f} V from its balance")
 
         # TAKEN SIDE
         results = {}
-        for period in PERIODS:
-            readings = [period - setup] + ([period - setup + LATER] if period == PERIODS[0] else [])
+        for period in periods:
+            readings = [period - setup] + ([period - setup + LATER] if period == periods[0] else [])
             widths, ends, runs = brute.windows(period, readings)
             results[period] = widths
             expected = bench_window(t0, tau_master, tau_slave, setup, period)
@@ -240,18 +242,18 @@ def main(argv=None):
                    f"new end {ends[0][1]:.4g} s from balance, {runs} runs); bench {expected:.4g} s; "
                    f"bench over brute force {ratio:.3f}")
             judge(ratio)
-        tau = slave_tau(results[PERIODS[0]][0], results[PERIODS[0]][1], LATER)
+        tau = slave_tau(results[periods[0]][0], results[periods[0]][1], LATER)
         report(f"first slave's tau from the window {LATER * 1e12:.0f} ps later: {tau * 1e12:.2f} ps, by divergence "
                f"{tau_slave * 1e12:.2f} ps")
         agree(tau, tau_slave, what="slave's tau from the window")
 
         # HALVED STEP
         sample.step /= 2
-        halved, _, runs = brute.windows(HALVED, [HALVED - setup])
-        move = halved[0] / results[HALVED][0] - 1
-        report(f"period {HALVED * 1e9:g} ns, step halved to {sample.step * 1e12:.3f} ps: window {halved[0]:.4g} s "
+        halved, _, runs = brute.windows(periods[0], [periods[0] - setup])
+        move = halved[0] / results[periods[0]][0] - 1
+        report(f"period {periods[0] * 1e9:g} ns, step halved to {sample.step * 1e12:.3f} ps: window {halved[0]:.4g} s "
                f"({move:+.2%}, {runs} runs)")
-        agree(halved[0], results[HALVED][0], STEP_MOVE, "window with the step halved")
+        agree(halved[0], results[periods[0]][0], STEP_MOVE, "window with the step halved")
     except (WindowError, meta.MetaError, SpiceError, FailureError) as err:
         print(f"meta_window: FAILED: {err}", file=sys.stderr)
         return 1

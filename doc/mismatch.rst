@@ -282,7 +282,10 @@ with cycles of 1, 2 and 4 ns) on 2026-12-24 with the code of commit 955209b. T0 
 - At the cycle that each corner uses, the earlier cycle raises T0 by 1.25 to 1.76 times for ``arden_sync2_1``
   and by 2.24 and 2.36 times for ``arden_rstsync_1``, as review row R28 expected. The bench without it read low.
 - At typ a 1 ns cycle reads 2.8 to 5.1 % below the 4 ns one, and a 2 ns cycle 1.2 to 2.3 % below it, so the bench
-  uses 2 ns at typ.
+  uses 2 ns at typ. The brute-force window below, run at typ with periods of 0.6 and 0.8 ns
+  (``benches/meta_window.py --corner typ_1p20V_25C --periods 0.6e-9 0.8e-9 --pre-cycle ...``, D falling), reads
+  2.818e-14 and 1.691e-16 s with 1 ns, 2.862e-14 and 1.712e-16 s with 2 ns and 2.900e-14 and 1.733e-16 s with
+  4 ns: 1 ns lies 2.4 to 2.8 % below 4 ns and 2 ns 1.2 to 1.3 % below it, the same order as the bench's T0.
 - At slow the bench uses 1 ns. The bench's own T0 moves by up to about 10 % between runs of the same netlist,
   because the nearest run's distance to balance is known to a tenth, so its figures cannot show a 3 % step. The
   brute-force window (below) can: at slow it reads 7.424e-14 and 2.875e-16 s with a 1.5 ns cycle against
@@ -353,7 +356,10 @@ slave's delay after the master moved by -16.5 to +3.5 ps.
 
 Cost: 235.4 and 192.3 CPU-seconds for ``arden_sync2_1`` (typ, slow) and 154.0 and 134.0 for ``arden_rstsync_1``,
 11.9 core-minutes for both benches at both corners (``/usr/bin/time`` around ``signoff sim``), against 9.1
-before the repair. The same runs on the code of commit 955209b, an hour earlier on an idle machine, took 10.5. The 2 ns cycle at typ and the earlier cycle at slow cost more per
+before the repair. The same runs on the code of commit 955209b, an hour earlier on an idle machine, took 10.5.
+``signoff run signoff/arden.toml --only spec``, every spec row with both clock-to-Q spread rows and the reset
+rows, took 913 CPU-seconds (15.2 core-minutes) and 119 s on 8 cores on 2026-12-24 with commit 01d1071, over the
+plan's 14 core-minutes for the spec stage (pending). The 2 ns cycle at typ and the earlier cycle at slow cost more per
 run, and the step of a twelfth of the slave's tau in place of a sixteenth (which moved tau by 0.1 % and T0 by
 0.5 % against a 32nd on the nominal cells at typ) and the start of every run just before its earlier cycle take
 some of it back.
@@ -516,7 +522,8 @@ the old bit. The runs of ``make meta-window`` on 2026-12-24, commit 955209b:
 - The kept side holds the old bit at every probe (the first slave -1.067 to -1.069 V from its balance), so the
   window is one-sided, as the bench finds.
 - Halving the step moves the window by 0.43 %, inside the stage's 5 %.
-- The stage took 129.8 CPU-seconds (2.16 core-minutes) on 2026-12-24 against its 3.
+- The stage took 129.8 CPU-seconds (2.16 core-minutes) on 2026-12-24, and 122.8 (2.05 core-minutes) in the
+  clean-clone CI run of commit 01d1071, against its 3. That run read the same windows and ratios.
 
 Slave tau
 ~~~~~~~~~
