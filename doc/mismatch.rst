@@ -172,9 +172,10 @@ edge, and a sample may use at most 18 transients.
        within half of VDD of its balance for the last time, toward the new bit or back to the old one
 
 The earlier cycle puts the slave's write-stack nodes where the bank leaves them. Without it the node between
-the clock and data devices of the slave's stacks starts near 0 V instead of about 0.48 V, and the slave flips
-sooner after the master resolves, so T0 reads low. One resolution level, half of VDD from the slave's balance,
-serves the slave's resolution in the master runs, the follow delay of the second stage and its setup.
+the clock and data devices of the slave's stacks starts near 0 V instead of about 0.48 V (review row R28, not
+measured here), and the slave flips sooner after the master resolves, so T0 reads low (table below). One
+resolution level, half of VDD from the slave's balance, serves the slave's resolution in the master runs, the
+follow delay of the second stage and its setup.
 
 The master's resolution time lies on one line in ln of the distance to balance, on both sides of it, so each
 run, taken or kept, places the balance point:
