@@ -101,6 +101,16 @@ def window(classify, balance, vdd, times, resolution=RESOLUTION, far=FAR, max_ru
     return ends, runs
 
 
+def kept_holds(deviation, vdd, distance):
+    """A kept run must leave the first slave on the old bit, more than half of VDD from its balance."""
+    if not math.isfinite(deviation):
+        raise WindowError(f"the kept run {distance:g} s from balance gave no finite deviation")
+    if deviation > -vdd / 2:
+        raise WindowError(f"the kept side {distance:g} s from balance leaves the first slave {deviation:+.3f} V "
+                          f"from its balance")
+    return deviation
+
+
 def bench_window(t0, tau_master, tau_slave, setup, period):
     """The bench's window at a period: its failure fraction over the clock rate."""
     try:
@@ -224,10 +234,8 @@ def main(argv=None):
         # KEPT SIDE
         periods = tuple(args.periods)
         for distance in KEPT_PROBES:
-            deviation = brute.classify(fit["balance"] - distance, periods[0], [periods[0] - setup])[0]
-            if deviation > -corner.vdd / 2:
-                raise WindowError(f"the kept side {distance:g} s from balance leaves the first slave "
-                                  f"{deviation:+.3f} V from its balance at {periods[0] * 1e9:g} ns")
+            deviation = kept_holds(brute.classify(fit["balance"] - distance, periods[0], [periods[0] - setup])[0],
+                                   corner.vdd, distance)
             report(f"kept side {distance:g} s from balance: the first slave {deviation:+.3f} V from its balance")
 
         # TAKEN SIDE

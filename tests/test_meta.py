@@ -459,3 +459,63 @@ def test_a_run_resolves_just_inside_and_past_its_bound(pre, late, ok):
 def test_an_earlier_cycle_that_is_not_a_time_fails(pre):
     with pytest.raises(meta.MetaError, match="earlier CLK cycle"):
         meta.Sample(None, "arden_sync2_1", 1.08, pre)
+
+
+# READING A RUN WITH ITS EARLIER CYCLE
+PULSED_TIME = [k * 1e-10 for k in range(12)]
+PULSED_CLOCK = [0, 1.08, 1.08, 0, 0, 0, 1.08, 1.08, 1.08, 1.08, 1.08, 1.08]     # earlier pulse, capturing edge at 0.55 ns
+
+
+def pulsed(slave_at_edge=-1.0, kept_peak=None, difference=0.0):
+    master = [-1.0] * 6 + [-0.2, 0.3, 1.0, 1.0, 1.0, 1.0]
+    slave = [-1.0] * 5 + [slave_at_edge, slave_at_edge, -0.5, 0.2, 1.0, 1.0, 1.0]
+    if kept_peak is not None:
+        master = [-1.0] * 6 + [-0.2, -0.6, -1.0, -1.0, -1.0, -1.0]
+        slave = [-1.0] * 6 + [-1.0, kept_peak, -1.0, -1.0, -1.0, -1.0]
+    return PULSED_TIME, PULSED_CLOCK, master, [v + difference for v in slave]
+
+
+def test_the_capturing_edge_is_the_one_after_the_earlier_pulse():
+    time, clock, master, slave = pulsed()
+    assert meta.read_master(time, clock, master, slave, 1.08, 1, start=0.35e-9)["clock"] == pytest.approx(0.55e-9)
+    with pytest.raises(meta.MetaError, match="rises 2 times"):
+        meta.read_master(time, clock, master, slave, 1.08, 1)
+
+
+@pytest.mark.parametrize("level, ok", [(-0.541, True), (-0.539, False)])
+def test_the_slave_holds_the_old_bit_at_the_edge_just_inside_and_past_half_of_vdd(level, ok):
+    time, clock, master, slave = pulsed(slave_at_edge=level)
+    if ok:
+        assert meta.read_master(time, clock, master, slave, 1.08, 1, start=0.35e-9)["captured"]
+    else:
+        with pytest.raises(meta.MetaError, match="does not hold the old bit"):
+            meta.read_master(time, clock, master, slave, 1.08, 1, start=0.35e-9)
+
+
+@pytest.mark.parametrize("peak, enters", [(-0.53, True), (-0.55, False)])
+def test_a_kept_run_that_enters_the_band_just_inside_and_past_it(peak, enters):
+    # the slave pair's balance lies 0.02 V off zero; the band is half of VDD (0.54 V) from it
+    time, clock, master, slave = pulsed(kept_peak=peak, difference=0.02)
+    r = meta.read_master(time, clock, master, slave, 1.08, 1, difference=0.02, start=0.35e-9)
+    assert not r["captured"] and r["closest"] == pytest.approx(peak + 0.54)
+    assert (r["tcq"] is not None) == enters
+
+
+def test_a_balance_that_is_not_finite_fails():
+    time, clock, master, slave = pulsed()
+    with pytest.raises(meta.MetaError, match="balance is not finite"):
+        meta.read_master(time, clock, master, slave, 1.08, 1, difference=float("nan"), start=0.35e-9)
+
+
+@pytest.mark.parametrize("factor, found", [(2.7, True), (2.75, False)])
+def test_the_kept_probe_lies_at_most_a_factor_e_further_than_the_nearest_taken_run(factor, found):
+    taken = [{"distance": 1e-14}]
+    runs = [{"offset": BALANCE - factor * 1e-14, "captured": False, "t_m": 5e-10, "closest": -0.4}]
+    assert (meta.kept_probe(runs, BALANCE, 1e-17, taken) is not None) == found
+
+
+@pytest.mark.parametrize("closest", [(-0.4, -0.3), (-0.3, -0.4)])
+def test_the_kept_probe_is_the_one_that_came_nearest_the_band(closest):
+    runs = [{"offset": BALANCE - d, "captured": False, "t_m": 5e-10, "closest": c}
+            for d, c in zip((1e-14, 2e-14), closest)]
+    assert meta.kept_probe(runs, BALANCE, 1e-17, [{"distance": 1e-14}])["closest"] == -0.3

@@ -88,6 +88,20 @@ def test_interpolation_past_the_run_fails():
         meta_window.interpolate([0, 1e-9], [0.0, 1.0], 1.1e-9)
 
 
+@pytest.mark.parametrize("deviation, ok", [(-0.541, True), (-0.539, False)])
+def test_a_kept_run_just_inside_and_past_half_of_vdd(deviation, ok):
+    if ok:
+        assert meta_window.kept_holds(deviation, VDD, 1e-14) == deviation
+    else:
+        with pytest.raises(meta_window.WindowError, match="kept side"):
+            meta_window.kept_holds(deviation, VDD, 1e-14)
+
+
+def test_a_kept_run_that_is_not_finite_fails():
+    with pytest.raises(meta_window.WindowError, match="finite"):
+        meta_window.kept_holds(float("nan"), VDD, 1e-14)
+
+
 # THE BENCH'S WINDOW
 def test_the_bench_window_by_hand():
     # T0 13.52 ns, master 71.73 ps, slave 74.03 ps, setup 176.7 ps, period 1 ns: the nominal run at slow
@@ -146,6 +160,13 @@ def test_agreement_just_inside_and_past_its_share(share, ok):
     else:
         with pytest.raises(meta_window.WindowError, match="more than 5%"):
             meta_window.agree(74.0 * (1 + share), 74.0)
+
+
+def test_the_command_fails_on_a_garbled_netlist(tmp_path, capsys):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text("* not a cell\nr1 a b\n")
+    assert meta_window.main([str(netlist), "--out", str(tmp_path / "out")]) == 1
+    assert "FAILED" in capsys.readouterr().err
 
 
 def test_the_command_fails_without_its_netlist(tmp_path, capsys):
