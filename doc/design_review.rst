@@ -501,3 +501,10 @@ what now covers them.
      - ``test_a_balance_just_above_a_former_twin_is_found``,
        ``test_a_search_with_its_balance_just_above_a_former_twin`` and
        ``test_tau_is_fitted_with_the_balance_from_five_runs``.
+   * - R34
+     - Slow transistors at 1.08 V and -40 C slow the first-stage loops far
+       more than slow_1p08V_125C, and the bank fails its MTBF target. No
+       document said so.
+     - Breaks no requirement.
+     - Documents only; no row covers it.
+     - No check.

@@ -351,9 +351,11 @@ the code of commit b9cbb2d, the runs that CI's spec rows repeat. Every sample me
      - 6 to 9
 
 Every sample meets its rows: tau at most 84 ps, the failure fraction at most 1.58e-21 and the slice's MTBF at
-least 8e5 years. The worst failure fraction, 4.04e-22 at slow, leaves a factor 3.9. The stretch row's 55 ps is
-missed at slow by every sample, as the review expected (R13). Between the two settled runs nearest balance the
-slave's delay after the master moved by -16.5 to +3.5 ps.
+least 8e5 years. The rows name typ_1p20V_25C and slow_1p08V_125C, and slow_1p08V_125C is not the slowest condition
+for resolution. With slow transistors at 1.08 V and -40 C, which no row covers, the first-stage loops are far
+slower and the bank fails its MTBF target. The worst failure fraction, 4.04e-22 at slow, leaves a factor 3.9. The
+stretch row's 55 ps is missed at slow by every sample, as the review expected (R13). Between the two settled runs
+nearest balance the slave's delay after the master moved by -16.5 to +3.5 ps.
 
 Cost: 235.4 and 192.3 CPU-seconds for ``arden_sync2_1`` (typ, slow) and 154.0 and 134.0 for ``arden_rstsync_1``,
 11.9 core-minutes for both benches at both corners (``/usr/bin/time`` around ``signoff sim``), against 9.1

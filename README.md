@@ -2,7 +2,7 @@
 
 arden-sync is a clock-domain-crossing macro for IHP SG13G2, built from our own 8-track cell library. Every view of every cell is generated from Python sources in this repository: the schematic in Hdl21 with ihp-hdl21, the layout through our stick step and klayout.db, and the LEF from the same geometry.
 
-The library so far holds `arden_inv_1` (3 sites, 4.84 um2) and `arden_tap_1` (2 sites) on the 0.48 x 3.36 um `arden_site`, with Liberty at three corners and Verilog models from our own characteriser, and a row block that OpenROAD places and routes from them. The flip-flop `arden_dfrq_1` (22 sites, 35.48 um2) is drawn and meets its reset rows after extraction; it has Liberty and Verilog at three corners, and its loop taus are checked after extraction by a second method (`doc/dfrq.rst`, `doc/flipflop_timing.rst`, `doc/compare.rst`). The synchronisers `arden_sync2_1` and `arden_rstsync_1` have schematics with a jamb-latch first stage and the flip-flop's transmission-gate pair as their second stage, first-stage loop taus of 63.1 and 64.5 ps at the slow corner, and reset benches met on the schematic (`doc/sync.rst`); both are drawn (68 and 64 sites), clean in DRC and LVS, and meet their reset rows and the 78 ps first-stage loop budget after extraction; both are in the row block, and both have Liberty at three corners and Verilog models that describe two flip-flop stages in series (`doc/characterisation.rst`). The row template is described in `doc/template.rst`, the characterisation in `doc/characterisation.rst`, and the open items are listed in `signoff/pending`.
+The library so far holds `arden_inv_1` (3 sites, 4.84 um2) and `arden_tap_1` (2 sites) on the 0.48 x 3.36 um `arden_site`, with Liberty at three corners and Verilog models from our own characteriser, and a row block that OpenROAD places and routes from them. The flip-flop `arden_dfrq_1` (22 sites, 35.48 um2) is drawn and meets its reset rows after extraction; it has Liberty and Verilog at three corners, and its loop taus are checked after extraction by a second method (`doc/dfrq.rst`, `doc/flipflop_timing.rst`, `doc/compare.rst`). The synchronisers `arden_sync2_1` and `arden_rstsync_1` have schematics with a jamb-latch first stage and the flip-flop's transmission-gate pair as their second stage, first-stage loop taus of 63.1 and 64.5 ps at the slow corner, and reset benches met on the schematic (`doc/sync.rst`); both are drawn (68 and 64 sites), clean in DRC and LVS, and meet their reset rows and the 78 ps first-stage loop budget after extraction; both are in the row block, and both have Liberty at three corners and Verilog models that describe two flip-flop stages in series (`doc/characterisation.rst`). Their metastability rows are met at typ_1p20V_25C and slow_1p08V_125C only. With slow transistors at 1.08 V and -40 C the first-stage loops are far slower, and the bank fails its MTBF target. The row template is described in `doc/template.rst`, the characterisation in `doc/characterisation.rst`, and the open items are listed in `signoff/pending`.
 
 ## Set-up
 
