@@ -722,9 +722,9 @@ Loop time constants after extraction
 
 The figures come from ``benches/loop_budget.py`` on the netlists that ``signoff extract`` wrote on 2026-12-23.
 Every first-stage loop meets the 78 ps budget at slow, which ``make loop-budget`` holds in ``make test``. With
-slow transistors at 1.08 V and -40 C the same loops are far slower and miss that budget. The largest, 76.4 ps in
-the reset synchroniser's master, leaves 1.6 ps. Extraction added 13 to 21 % to the first-stage loops. No row binds
-the second stage's loops.
+slow transistors at 1.08 V and -40 C the same loops are far slower and miss that budget. The largest at slow, 76.4 ps
+in the reset synchroniser's master, leaves 1.6 ps. Extraction added 13 to 21 % to the first-stage loops. No row
+binds the second stage's loops.
 
 Second method after extraction. ``benches/tcq_slope.py tau`` on the extracted ``arden_sync2_1``, with a rising
 D at slow_1p08V_125C and ``--output xdut.s1 --master xdut.m1 xdut.m1b``, fitted 70.1 ps from the slope of the
